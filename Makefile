@@ -1,0 +1,39 @@
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS    := gloss_core gloss_opamp gloss_feedback gloss_buffer gloss_dac gloss_comparator
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+PYTHON   ?= python3
+
+.PHONY: all netlists rtl test controller-test signoff clean
+
+all: netlists rtl
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 without a ~/.xschem folder; runs started together need the undo buffer in memory
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) "$$HOME/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+		-o $(abspath $(@D)) -N $(@F) $<
+	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+rtl: build/rtl/gloss_cal.vvp
+
+build/rtl/gloss_cal.vvp: rtl/gloss_cal.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+controller-test: build/controller/gloss_cal_tb.vvp
+	vvp -n $< +cases=tests/cases/controller_nulls.txt
+
+build/controller/gloss_cal_tb.vvp: rtl/gloss_cal.sv tests/controller/gloss_plant.sv tests/controller/gloss_cal_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+test: all controller-test
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/gloss.toml
+
+clean:
+	rm -rf build

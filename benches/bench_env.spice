@@ -1,0 +1,25 @@
+* supplies, reference, clock and controls shared by the whole-circuit benches
+* supplies ramp in 1 us, rst_n releases at 2 us, cal is held from 5 to 7 us, after the
+* 20 pF dac bias line has settled
+
+.subckt gloss_bench_env vdd dvdd iref clk rst_n cal sample sample_n reset
+vsupply vdd 0 pwl(0 0 1u {vdd})
+vdigital dvdd 0 pwl(0 0 1u {dvdd})
+
+* 10 uA reference with 10 MOhm output resistance
+iref_source vdd iref 10u
+rref_out vdd iref 10meg
+
+* 10 MHz clock and controls through 50 Ohm, 1 ns edges
+vclk clk_source 0 pulse(0 {dvdd} 0.5u 1n 1n 49n 100n)
+rclk clk_source clk 50
+vrst rst_source 0 pwl(0 0 2u 0 2.001u {dvdd})
+rrst rst_source rst_n 50
+vcal cal_source 0 pwl(0 0 5u 0 5.001u {dvdd} 7u {dvdd} 7.001u 0)
+rcal cal_source cal 50
+
+* adc sampling: reset 0.5 to 0.9 us, sample 0 to 0.1 us of every microsecond
+vsample sample 0 pulse(0 {vdd} 1u 1n 1n 98n 1u)
+vsample_n sample_n 0 pulse({vdd} 0 1u 1n 1n 98n 1u)
+vreset reset 0 pulse(0 {vdd} 0.5u 1n 1n 398n 1u)
+.ends gloss_bench_env

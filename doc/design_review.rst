@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. Each finding below was shown with a failing case, and the plan was fixed. The last column names the test or run that covers the finding now. A finding that no run covers yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR1
+     - A plain binary search truncates and leaves 0 to 1 LSB. One LSB at the source node was as large as the output for 20 mV peak, so the calibrated zero failed on the sign of a small systematic offset.
+     - high
+     - A half-LSB cell is on during both searches, so each search rounds.
+     - chain at every corner (calibrated_zero); controller bench cases with nulls at 0.02 and 0.98 of an LSB
+   * - DR2
+     - The rounded mean of two swapped searches still reaches one LSB when the codes differ by an odd number.
+     - medium
+     - The LSB is kept about 20% below the 20 mV output at ss_m20C_1v62. The seven-bit DAC is kept.
+     - offset, 30 samples (residual_offset); the controller bench prints both codes
+   * - DR3
+     - The trim span covered only 2.2 to 2.7 sigma of the offset once the tail sinks and the op-amp were counted.
+     - high
+     - Tail sinks of 60 um2, detector devices of 4.5 um2, op-amp pair sized for about 1 mV.
+     - offset prints raw_offset_mv and the code of each sample (raw_offset)
+   * - DR4
+     - A current trim into the source node steps by I/gm, which follows the overdrive and temperature.
+     - high
+     - The DAC sinks its current through Rt from the replica gate, with a matched half-scale current on the rectifier side.
+     - chain at ss_85C_1v62 (calibrated_zero); drift at tt
+   * - DR5
+     - A fixed reference sets the overdrive, which follows mobility, so the output drifts by about 0.7 dB at each end of the temperature range.
+     - medium, stretch row
+     - None within the plain mirror. The drift row stays printed.
+     - drift (stretch row drift)
+   * - DR6
+     - The bare replica node inside the loop was loaded by the reader and kicked by a sampling ADC.
+     - medium
+     - A unity-gain buffer drives vrep_out, and the comparator compares vout with vrep_out.
+     - every whole-circuit bench loads vout and vrep_out with 1 pF switched at 1 MHz; loop prints buffer_phase_margin_deg
+   * - DR7
+     - The distributed capacitance of R2 cost 22 to 25 degrees at the crossover and took the margin below 60 degrees.
+     - medium
+     - C2 across each R2.
+     - loop at every corner (amplifier_phase_margin)
+   * - DR8
+     - R1 loads the source nodes, so the gain is about 17, and a model that takes its gain from the amplifier alone is 0.6 dB high.
+     - medium
+     - The model takes its gain from a run of the core and the amplifier together.
+     - not covered yet: the model is not built
+   * - DR9
+     - The decision waits were counted at the typical low-pass and left half an LSB unsettled at the slowest corner.
+     - medium
+     - Waits are sized at ss_85C_1v62 with resistors and capacitors high (645 ns).
+     - chain at ss_85C_1v62; the controller bench checks the calibration length against the wait formula
+   * - DR10
+     - A global 17 ps maximum step over the calibration would put CI far past its time.
+     - low
+     - The rf source stays idle during calibration and no global maximum step is set.
+     - CI wall time in the README
+   * - DR11
+     - The pfet_01v8 threshold is about 1.0 V, so a pfet input pair at a 0.40 V common mode does not fit in 1.62 V at ss_m20C_1v62.
+     - high
+     - The source nodes are lowered to about 0.32 V and the input pairs are wide and short.
+     - loop and chain at ss_m20C_1v62
+   * - DR12
+     - With the half-LSB cell on VGR, a higher code also raising VGR, each search ends 0.5 to 1.5 LSB low, and with no mismatch the residual is one LSB.
+     - high
+     - The half-LSB cell sinks from VGD during searches. A higher code lowers VGR, and a bit is kept while vout is below vrep_out (with the inputs swapped, while the comparator says the opposite).
+     - controller bench; chain (calibrated_zero)
+   * - DR13
+     - The budget treated the DAC mismatch as an offset. The 63-to-64 carry swaps 64 units for 63 others, so its step error has about the same sigma, nearly 2 LSB.
+     - high
+     - The step error is budgeted apart: the largest step plus the search error must stay below the 20 mV output at three sigma. The unit sources are sized for it.
+     - not covered yet: the carries have not been checked over mismatch
+   * - DR14
+     - A stale cal_done lets the user turn rf on during a recalibration, and a cal pulse shorter than a clock can be missed.
+     - medium
+     - The user holds cal high until cal_done falls, which takes at most three clock cycles, then keeps rf idle until cal_done rises.
+     - controller bench (second calibration, restart during a search)

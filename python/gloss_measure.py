@@ -1,0 +1,128 @@
+"""Measurements that the GLOSS benches make on simulated waveforms and levels."""
+
+import cmath
+import math
+import re
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _check_levels(amplitudes, outputs):
+    if len(amplitudes) != len(outputs) or not amplitudes:
+        raise MeasureError("amplitudes and outputs must be non-empty and of equal length")
+    for value in list(amplitudes) + list(outputs):
+        if not isinstance(value, (int, float)) or math.isnan(value) or math.isinf(value):
+            raise MeasureError(f"not a finite number: {value!r}")
+
+
+def square_law_gain(amplitudes, outputs):
+    """Least-squares fit of log(out) = log(g) + 2 log(A), returns g."""
+    _check_levels(amplitudes, outputs)
+    if any(a <= 0 for a in amplitudes):
+        raise MeasureError("amplitudes must be positive")
+    if any(o <= 0 for o in outputs):
+        raise MeasureError("an output at or below zero has no square-law fit")
+    logs = [math.log(o) - 2.0 * math.log(a) for a, o in zip(amplitudes, outputs)]
+    return math.exp(sum(logs) / len(logs))
+
+
+def square_law_errors_db(amplitudes, outputs, gain):
+    _check_levels(amplitudes, outputs)
+    if gain <= 0:
+        raise MeasureError("gain must be positive")
+    errors = []
+    for a, o in zip(amplitudes, outputs):
+        if o <= 0:
+            raise MeasureError(f"output at {a} is not positive: {o}")
+        errors.append(10.0 * math.log10(o / (gain * a * a)))
+    return errors
+
+
+def square_law_error_db(levels, fit_amplitudes, judged_amplitudes):
+    """Largest |10 log10(out / g A^2)| over judged_amplitudes, g fitted on fit_amplitudes.
+
+    levels maps amplitude to output (output less replica level).
+    """
+    missing = [a for a in list(fit_amplitudes) + list(judged_amplitudes) if a not in levels]
+    if missing:
+        raise MeasureError(f"no output for amplitudes {missing}")
+    gain = square_law_gain(list(fit_amplitudes), [levels[a] for a in fit_amplitudes])
+    errors = square_law_errors_db(list(judged_amplitudes), [levels[a] for a in judged_amplitudes], gain)
+    return max(abs(e) for e in errors)
+
+
+def smallest_rise(levels):
+    """Smallest output step between successive amplitudes (negative if it ever falls)."""
+    if len(levels) < 2:
+        raise MeasureError("need at least two levels")
+    amplitudes = sorted(levels)
+    _check_levels(amplitudes, [levels[a] for a in amplitudes])
+    return min(levels[hi] - levels[lo] for lo, hi in zip(amplitudes, amplitudes[1:]))
+
+
+def residual_ratio(zero_output, output_20mv):
+    """|output with no RF| over the rise that 20 mV peak gives above it."""
+    _check_levels([zero_output], [output_20mv])
+    signal = output_20mv - zero_output
+    if signal <= 0:
+        raise MeasureError(f"20 mV peak gives no rise above the zero level ({signal})")
+    return abs(zero_output) / signal
+
+
+def settling_error_db(value, final):
+    """|10 log10(value / final)| for a mean-square output."""
+    _check_levels([value], [final])
+    if value <= 0 or final <= 0:
+        raise MeasureError("settling needs positive outputs")
+    return abs(10.0 * math.log10(value / final))
+
+
+def phase_margin_deg(frequencies, loop_gain):
+    """Phase margin at the first unity crossing of a complex loop gain T (negative feedback as 1 + T)."""
+    if len(frequencies) != len(loop_gain) or len(frequencies) < 2:
+        raise MeasureError("frequencies and loop gain must be of equal length, two points or more")
+    if any(f2 <= f1 for f1, f2 in zip(frequencies, frequencies[1:])):
+        raise MeasureError("frequencies must rise")
+    magnitudes = [abs(t) for t in loop_gain]
+    if magnitudes[0] <= 1.0:
+        raise MeasureError("loop gain is below one at the lowest frequency")
+    phases = [cmath.phase(loop_gain[0])]
+    for t in loop_gain[1:]:
+        step = cmath.phase(t) - phases[-1]
+        step -= 2.0 * math.pi * round(step / (2.0 * math.pi))
+        phases.append(phases[-1] + step)
+    for i in range(1, len(frequencies)):
+        if magnitudes[i] <= 1.0 < magnitudes[i - 1]:
+            x0, x1 = math.log(frequencies[i - 1]), math.log(frequencies[i])
+            y0, y1 = math.log(magnitudes[i - 1]), math.log(magnitudes[i])
+            share = (0.0 - y0) / (y1 - y0)
+            phase = phases[i - 1] + share * (phases[i] - phases[i - 1])
+            # the dc phase of T is 0 for negative feedback written as 1 + T
+            offset = 2.0 * math.pi * round(phases[0] / (2.0 * math.pi))
+            return 180.0 + math.degrees(phase - offset)
+    raise MeasureError("loop gain never crosses one")
+
+
+_FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def read_figures(path, names):
+    """Values of 'name = number' lines in a log; every name must be there exactly as a number."""
+    found = {}
+    with open(path, encoding="utf-8", errors="replace") as log:
+        for line in log:
+            match = _FIGURE.match(line)
+            if match and match.group(1) in names:
+                try:
+                    value = float(match.group(2))
+                except ValueError as error:
+                    raise MeasureError(f"{match.group(1)} is not a number: {match.group(2)!r}") from error
+                if math.isnan(value) or math.isinf(value):
+                    raise MeasureError(f"{match.group(1)} is not finite")
+                found[match.group(1)] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{path}: missing {', '.join(missing)}")
+    return found

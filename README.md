@@ -1,0 +1,49 @@
+# GLOSS
+
+GLOSS is an embedded RF amplitude detector in SKY130 for the laser-driver output of a 2.5 Gb/s optical transmitter. It turns the swing at the driver's tap (0.5 to 3 GHz) into a DC voltage proportional to its mean square, so that BIST and power control can read the launch amplitude without a probe. It runs from 1.62 to 1.98 V on nfet_01v8 and pfet_01v8, from -20 to 85 C.
+
+The detector is a type III Meyer MOS detector in saturation (S. Rami, "RF/Microwave/Millimeter Wave Embedded Detectors", doctoral dissertation, University of Florida, 2010, chapter 4, "Type III Detector in the Saturation Region"). The tap drives the gate of one nfet source follower through a MIM coupling capacitor. Its source node shares a 5 pF hold capacitor and a fixed tail current with one DC-only device of the same size, so the tap sees one gate. An identical replica gives the no-signal level. A difference amplifier of gain 20 gives vout, a buffer gives vrep_out, and a seven-bit current DAC, set by a successive-approximation controller and a StrongARM comparator, trims the replica so that vout equals vrep_out with no RF.
+
+```
+ rf_tap --Cc--+--Rg--VGD--Rt--VG--Rt--VGR--Rg--+--Cc-- vss
+              |       |              |         |
+           [M_rf]  [M_dc]         [M_dc]    [M_rf]        rectifier | replica
+              \_______/              \_________/
+   DAC half-scale, half-LSB -> VGD   VGR <- DAC(code)
+               vrect --Ch             vrep --Ch
+                 |                      |
+              [tail]                 [tail] <---- cascode mirror <-- iref
+                 |                      |
+                 +--R1--(+)  opamp  (-)--R1--+      R2 feedback, C2 across R2
+                              |              +--[buffer]--> vrep_out
+                              +------------------------------> vout
+            vout, vrep_out --> [RC, swap] --> StrongARM --> controller --> code[6:0], cal_done
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Building and signing off
+
+On a new machine with the EDA tools and the SKY130 kit in `$PDK_ROOT`, two commands:
+
+```
+make signoff      # netlists the schematics, compiles the controller, runs `signoff run signoff/gloss.toml`
+make test         # the measurement tests (pytest) and the controller bench (Icarus)
+```
+
+The project needs `signoff`, its sign-off tool, on the PATH. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failing item in `signoff/pending`, which CI prints. `.ci/run` installs pytest, builds everything, runs the tests and each configuration in `signoff/` whole, and prints `signoff/pending`.
+
+## Layout of the project
+
+| Folder | Content |
+|---|---|
+| xschem/ | leaf cells: gloss_core, gloss_opamp, gloss_feedback, gloss_buffer, gloss_dac, gloss_comparator |
+| spice/ | hand-written levels: gloss_afe (analog top), gloss_logic (controller through d_cosim and sky130_fd_sc_hd buffers), gloss_top |
+| rtl/ | gloss_cal.sv, the offset controller |
+| benches/ | ngspice decks for the sign-off benches and their measurement scripts |
+| python/ | gloss_measure, the measurements that the benches make |
+| tests/ | measurement tests, the controller bench and its cases |
+| signoff/ | gloss.toml, the locked limits, and the pending list |
+| doc/ | the design review table and the design failures |
