@@ -3,7 +3,7 @@ CELLS    := gloss_core gloss_opamp gloss_feedback gloss_buffer gloss_dac gloss_c
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON   ?= python3
 
-.PHONY: all netlists rtl test controller-test signoff clean
+.PHONY: all netlists schematics rtl test controller-test signoff clean
 
 all: netlists rtl
 
@@ -15,6 +15,12 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 		-o $(abspath $(@D)) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+# the dac, comparator and amplifier schematics are typed out by scripts and committed
+schematics:
+	$(PYTHON) xschem/generators/gloss_dac.py
+	$(PYTHON) xschem/generators/gloss_comparator.py
+	$(PYTHON) xschem/generators/gloss_amplifiers.py
 
 rtl: build/rtl/gloss_cal.vvp
 

@@ -6,9 +6,11 @@
 vsupply vdd 0 pwl(0 0 1u {vdd})
 vdigital dvdd 0 pwl(0 0 1u {dvdd})
 
-* 10 uA reference with 10 MOhm output resistance
-iref_source vdd iref 10u
-rref_out vdd iref 10meg
+* 10 uA reference from a pfet mirror on the same supply, so that it has a finite
+* output resistance and cannot pull iref above vdd while the bias starts
+iref_set ref_diode 0 10u
+xref_diode ref_diode ref_diode vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0
+xref_out iref ref_diode vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0
 
 * 10 MHz clock and controls through 50 Ohm, 1 ns edges
 vclk clk_source 0 pulse(0 {dvdd} 0.5u 1n 1n 49n 100n)

@@ -62,23 +62,29 @@ end
 alterparam half_on=0
 echo "code = $&code"
 
-let outputs = vector(3)
-let index = 0
-foreach temperature -20 27 85
-  option temp=$temperature
-  reset
-  tran 9.7n 1.6u
-  meas tran level avg v(vout) from=1.2u to=1.58u
-  meas tran reference avg v(vrep_out) from=1.2u to=1.58u
-  let outputs[index] = level - reference
-  echo "out_$temperature = $&outputs[$&index]"
-  let index = index + 1
-end
-if outputs[1] gt 0
-  let drift_db = max(abs(10 * log10(outputs[0] / outputs[1])), abs(10 * log10(outputs[2] / outputs[1])))
-  echo "drift_db = $&drift_db"
-else
-  echo "no output at 27 C"
-end
+reset
+option temp=-20
+tran 9.7n 1.6u
+meas tran level avg v(vout) from=1.2u to=1.58u
+meas tran reference avg v(vrep_out) from=1.2u to=1.58u
+let out_cold = level - reference
+echo "out_cold = $&out_cold"
+
+reset
+option temp=27
+tran 9.7n 1.6u
+meas tran level avg v(vout) from=1.2u to=1.58u
+meas tran reference avg v(vrep_out) from=1.2u to=1.58u
+let out_room = level - reference
+echo "out_room = $&out_room"
+
+reset
+option temp=85
+tran 9.7n 1.6u
+meas tran level avg v(vout) from=1.2u to=1.58u
+meas tran reference avg v(vrep_out) from=1.2u to=1.58u
+let out_hot = level - reference
+echo "out_hot = $&out_hot"
+
 .endc
 .end

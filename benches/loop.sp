@@ -100,7 +100,6 @@ foreach r 1k 1g
   let gaindb = db(gain)
   meas ac gain_1meg find gaindb at=1e6
   let gbw_mhz = 10^(gain_1meg/20)
-  echo "ron = $r"
   echo "amp_gbw_mhz = $&gbw_mhz"
   set vplot = $curplot
   alter vprobe acmag=0
@@ -110,15 +109,13 @@ foreach r 1k 1g
   let ti = (1-ib)/ib
   let t = ({$vplot}.tv*ti-1)/({$vplot}.tv+ti+2)
   let tdb = db(t)
-  let tph = 180+cph(t)*180/pi
   meas ac amp_fc when tdb=0 fall=1
-  meas ac amp_pm find tph when tdb=0 fall=1
+  wrdata amp_loop_{$r}.txt t
   alter iprobe acmag=0
   let dc_db = tdb[0]
   let fc_mhz = amp_fc/1e6
   echo "amp_loop_dc_db = $&dc_db"
   echo "amp_crossover_mhz = $&fc_mhz"
-  echo "phase_margin_deg = $&amp_pm"
 
   * buffer, series voltage then shunt current
   alter ivbuf acmag=1
@@ -133,15 +130,13 @@ foreach r 1k 1g
   let bti = (1-ibs)/ibs
   let bt = ({$bplot}.bv*bti-1)/({$bplot}.bv+bti+2)
   let btdb = db(bt)
-  let btph = 180+cph(bt)*180/pi
   meas ac buf_fc when btdb=0 fall=1
-  meas ac buf_pm find btph when btdb=0 fall=1
+  wrdata buffer_loop_{$r}.txt bt
   alter iibuf acmag=0
   let bdc_db = btdb[0]
   let bfc_mhz = buf_fc/1e6
   echo "buffer_loop_dc_db = $&bdc_db"
   echo "buffer_crossover_mhz = $&bfc_mhz"
-  echo "buffer_phase_margin_deg = $&buf_pm"
 end
 .endc
 .end

@@ -19,11 +19,11 @@ rterm rf_tap 0 50
 
 .control
 set num_threads=1
-save cal_done dvdd xenv.vsupply#branch xenv.vdigital#branch xenv.vsample#branch xenv.vsample_n#branch xenv.vreset#branch
+save cal_done dvdd v.xenv.vsupply#branch v.xenv.vdigital#branch
 tran 9.7n 49.3u
 meas tran cal_done_v find v(cal_done) at=47.9u
-meas tran i_analog avg xenv.vsupply#branch from=48.3u to=49.29u
-meas tran i_digital avg xenv.vdigital#branch from=48.3u to=49.29u
+meas tran i_analog avg v.xenv.vsupply#branch from=48.3u to=49.29u
+meas tran i_digital avg v.xenv.vdigital#branch from=48.3u to=49.29u
 let idd_ua = -1e6 * (i_analog + i_digital)
 if cal_done_v > 0.5 * v(dvdd)[length(time) - 1]
   echo "idd_ua = $&idd_ua"

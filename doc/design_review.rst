@@ -76,7 +76,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - The budget treated the DAC mismatch as an offset. The 63-to-64 carry swaps 64 units for 63 others, so its step error has about the same sigma, nearly 2 LSB.
      - high
      - The step error is budgeted apart: the largest step plus the search error must stay below the 20 mV output at three sigma. The unit sources are sized for it.
-     - not covered yet: the carries have not been checked over mismatch
+     - not covered yet: a scratch run of the DAC alone gives 0.39 LSB sigma on the 63-to-64 step (30 samples at ss_m20C_1v62), over the budget; no bench checks the carries
    * - DR14
      - A stale cal_done lets the user turn rf on during a recalibration, and a cal pulse shorter than a clock can be missed.
      - medium

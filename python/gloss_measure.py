@@ -71,12 +71,23 @@ def residual_ratio(zero_output, output_20mv):
     return abs(zero_output) / signal
 
 
+def change_db(value, reference):
+    """|10 log10(value / reference)| for a mean-square output."""
+    _check_levels([value], [reference])
+    if value <= 0 or reference <= 0:
+        raise MeasureError("a change in dB needs positive outputs")
+    return abs(10.0 * math.log10(value / reference))
+
+
 def settling_error_db(value, final):
-    """|10 log10(value / final)| for a mean-square output."""
-    _check_levels([value], [final])
-    if value <= 0 or final <= 0:
-        raise MeasureError("settling needs positive outputs")
-    return abs(10.0 * math.log10(value / final))
+    return change_db(value, final)
+
+
+def largest_change_db(values, reference):
+    """Largest change_db of any value against the reference."""
+    if not values:
+        raise MeasureError("no values to compare")
+    return max(change_db(value, reference) for value in values)
 
 
 def phase_margin_deg(frequencies, loop_gain):

@@ -93,6 +93,16 @@ def test_settling_error():
         m.settling_error_db(-0.1, 1.0)
 
 
+def test_largest_change_in_both_orders():
+    assert m.largest_change_db([0.5, 1.1], 1.0) == pytest.approx(10 * math.log10(2))
+    assert m.largest_change_db([1.1, 0.5], 1.0) == pytest.approx(10 * math.log10(2))
+    assert m.largest_change_db([2.0, 0.9], 1.0) == pytest.approx(10 * math.log10(2))
+    with pytest.raises(m.MeasureError):
+        m.largest_change_db([], 1.0)
+    with pytest.raises(m.MeasureError):
+        m.largest_change_db([1.0], -1.0)
+
+
 def _two_pole(frequencies, dc_gain, pole1, pole2):
     return [dc_gain / ((1 + 1j * f / pole1) * (1 + 1j * f / pole2)) for f in frequencies]
 

@@ -127,8 +127,8 @@ C {lab_pin.sym} 2220 470 0 1 {name=l63 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 2180 500 0 0 {name=l64 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 2220 530 0 1 {name=l65 sig_type=std_logic lab=vset}
 C {lab_pin.sym} 2220 500 0 1 {name=l66 sig_type=std_logic lab=vset}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2200 700 0 0 {name=R_set L=45.4 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {46.5 kOhm at 7.3 uA, sets vrect near 0.32 V} 2230 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2200 700 0 0 {name=R_set L=39.6 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {40.5 kOhm at 8.2 uA, sets vrect near 0.33 V} 2230 680 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2200 670 0 1 {name=l67 sig_type=std_logic lab=vset}
 C {lab_pin.sym} 2200 730 0 1 {name=l68 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2180 700 0 0 {name=l69 sig_type=std_logic lab=vss}
@@ -163,15 +163,9 @@ C {lab_pin.sym} 620 870 0 1 {name=l86 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 900 0 0 {name=l87 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 620 930 0 1 {name=l88 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 620 900 0 1 {name=l89 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1100 0 0 {name=M_c_p L=0.5 W=20 nf=2 mult=1 ad=2.9 pd=20.58 as=5.8 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {cascode, 2 units} 640 1040 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 1070 0 1 {name=l90 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 580 1100 0 0 {name=l91 sig_type=std_logic lab=vbc}
-C {lab_pin.sym} 620 1130 0 1 {name=l92 sig_type=std_logic lab=p_mid}
-C {lab_pin.sym} 620 1100 0 1 {name=l93 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1300 0 0 {name=M_s_p L=2 W=20 nf=2 mult=1 ad=2.9 pd=20.58 as=5.8 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {10 uA sink, 2 units} 640 1240 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 1270 0 1 {name=l94 sig_type=std_logic lab=p_mid}
+T {10 uA into the pfet diode, no cascode, so the bias cannot rest at zero current} 640 1240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 1270 0 1 {name=l94 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 580 1300 0 0 {name=l95 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 620 1330 0 1 {name=l96 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 1300 0 1 {name=l97 sig_type=std_logic lab=vss}
@@ -199,8 +193,8 @@ C {lab_pin.sym} 1220 1270 0 1 {name=l110 sig_type=std_logic lab=buf_mid}
 C {lab_pin.sym} 1180 1300 0 0 {name=l111 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 1220 1330 0 1 {name=l112 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 1300 0 1 {name=l113 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 900 0 0 {name=M_p_dac L=1 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {dac bias, 5 uA} 1540 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 900 0 0 {name=M_p_dac L=1 W=9.3 nf=1 mult=1 ad=2.7 pd=19.2 as=2.7 ps=19.2 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {dac bias, 5 uA, trimmed for the unit current of the pfet mirror} 1540 840 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1520 870 0 1 {name=l114 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1480 900 0 0 {name=l115 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1520 930 0 1 {name=l116 sig_type=std_logic lab=ib_dac}

@@ -29,3 +29,35 @@ The first behavioural plant added the half-LSB cell to the code. The cell sinks 
 ## Icarus and ngspice traps met in the controller bench
 
 Icarus 13 returns 1 from `$isunknown` on any concatenation, known or not, so the plant's filter stalled. The bench tests `(^{...}) === 1'bx` instead. Reading cal_done at a clock edge before the nonblocking update counted one cycle too many, so the bench waits 1 ns after each edge. In an ngspice control block `>` in a `let` is taken as a redirect, so `gt` is used.
+
+## Op-amp input pair with a long channel
+
+The first op-amp pair, pfet_01v8 at L = 4 um, needed 1.21 V of source-gate voltage at 10 uA, which leaves no headroom at 1.62 V. The pairs of the op-amp and the buffer are now 240/0.5 and 120/0.5 in weak inversion, each with its n-well tied to its source.
+
+## Feedback network reversed
+
+The first feedback schematic put vrect on the inverting side, which gives vout = vref - 20 (vrect - vrep). R1 from vrect now goes to the non-inverting input.
+
+## C2 too small for the real input capacitance
+
+With C2 of 20 fF the amplifier loop had 59.5 degrees at tt_27C_1v80, because the wide input pair adds about 0.6 pF at the summing nodes, not the 0.4 pF assumed. C2 of 58 fF (5 x 5 um) gives 80 degrees at tt_27C_1v80 and 71 degrees at ff_m20C_1v98 (loop bench).
+
+## Miller capacitor sized from the GBW target
+
+A 0.46 pF Miller capacitor, sized for 50 MHz, gave about 35 MHz because the weak-inversion pair has less gm than estimated. It is 0.30 pF now, and the GBW is 87 to 131 MHz over the corners (loop bench, |A| at 1 MHz).
+
+## DAC stacks short in the models
+
+Series stacks of 2, 4 and 8 DAC elements carried 2.2%, 3.6% and 4.4% less than 1/n of one element, which put 0.2 LSB of DNL at every major carry at every corner. The segments of those stacks are shortened to 16.66, 16.46 and 16.34 um, and the DNL is within 0.022 LSB at tt_27C_1v80 and ss_m20C_1v62 (scratch DC runs of the DAC alone). A DAC diode drawn as one wide stack carried 25% more than 16 elements because it falls into another model bin, so the diode is built from the same elements.
+
+## Comparator offset from kickback through the swap switches
+
+The first comparator sizing gave 5.7 mV offset sigma (10 tt mismatch samples of the comparator alone). Larger latch devices brought it only to 5.1 mV. Kickback current through the 1 um wide swap switches during the decision was the cause. Switches of 4 um give 2.5 mV, still above the 1.5 mV target. The two swapped searches cancel the comparator's offset to first order, so the residual-offset run is the judge.
+
+## DAC stacks made every bench with rf seven times slower
+
+The first DAC built each element from three 0.8/17 nfets in series and the low bits from series chains of elements, 216 devices in all. In a 0.6 us transient of the analog top with 100 mV at 2 GHz it took 76 s, against 10.5 s with the DAC replaced by three current sources, so a whole-circuit bench did not finish in 60 minutes. The long chains of high-impedance nodes were the cost, not the device count alone. Each element is now one 0.8/17 nfet, and bits 0 to 2 and the half-LSB cell run from their own 40 nA line, which one element feeds through a pfet mirror. The DAC has 91 devices and the same transient takes 30 s. The price is matching. The error of the 63-to-64 step grew from 0.10 to 0.39 LSB sigma (30 samples at ss_m20C_1v62, scratch run of the DAC alone), against a budget of about 0.13 LSB. Resistive degeneration of the elements is the planned fix. The DNL at tt_27C_1v80 is -0.12 LSB at the 7-to-8 and 63-to-64 carries (scratch DC run).
+
+## Bias rested at zero current after the supply ramp
+
+The first whole-circuit transient from a supply ramp left every bias at zero: vbc stayed at 26 mV and the ideal 10 uA reference charged iref to 93 V. The feed of the pfet mirror diode had a cascode gated by vbc, and vbc came from that same pfet mirror, so the loop had a stable state with no current. The operating point had found the other state, so only a transient showed it. The feed is now a plain sink gated by iref, which breaks the loop, and the bench reference is a pfet mirror on the supply, so it cannot drive iref above vdd. A core-only transient at ss_m20C_1v62 now brings vrect past 0.3 V 0.89 us into a 1 us ramp. Without the cascode the pfet mirror runs 7.5% high, which R_set (40.5 kOhm) and a 9.3 um dac bias device take up.
