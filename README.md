@@ -40,7 +40,28 @@ A higher code sinks more current from VGR, so vrep and vrep_out fall and vout - 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (leaf cells netlisted by xschem, with junction areas and estimated wire loads), in the run `signoff run signoff/gloss.toml` made by `.ci/run` on a clean clone. Nothing is drawn or extracted yet, and the real-number model does not exist yet.
+
+| Row | Limit | tt_27C_1v80 | ss_m20C_1v62 | ss_85C_1v62 | ff_m20C_1v98 |
+|---|---|---|---|---|---|
+| square-law error, 70 to 150 mV peak at 2 GHz | 0.5 dB | 0.026 dB | 0.045 dB | 0.031 dB | 0.029 dB |
+| square-law error to 180 mV (stretch) | 0.5 dB | 0.034 dB | 0.045 dB | 0.032 dB | 0.034 dB |
+| smallest rise between amplitudes | 0 mV | 3.74 mV | 4.34 mV | 3.33 mV | 4.10 mV |
+| calibrated zero over the output for 20 mV | 1 | 0.28 | 0.24 | 0.34 | 0.25 |
+| settling error 500 ns after 70 to 150 mV | 1 dB | 0.001 dB | 0.005 dB | 0.013 dB | 0.001 dB |
+| settling error 500 ns after 150 to 70 mV | 1 dB | 0.004 dB | 0.011 dB | 0.041 dB | 0.027 dB |
+| amplifier phase margin (adc switch closed / open) | 60 deg | 80.3 / 91.1 deg | 88.9 / 99.8 deg | 88.6 / 99.0 deg | 70.6 / 81.8 deg |
+| buffer phase margin (closed / open) | 60 deg | 76.6 / 80.8 deg | 76.2 / 80.5 deg | 76.9 / 80.9 deg | 76.0 / 80.4 deg |
+
+| Row | Limit | Figure |
+|---|---|---|
+| residual offset after calibration over the output for 20 mV, 30 mismatch samples at ss_m20C_1v62 | 1 | worst 0.78 (sample 17), codes 46 to 87 |
+| output offset before calibration (stretch), same samples | reported | 35.3 mV sigma at vout (about 2.1 mV at the source nodes) |
+| tap input capacitance, tt_27C_1v80 | 40 fF | 36.1 fF |
+| supply current, all supplies, tt_27C_1v80 | 550 uA | 237.7 uA, with the 10 uA reference and without the controller, which runs in d_cosim |
+| drift from -20 to 85 C at 100 mV after a trim at 27 C (stretch) | 0.5 dB | 0.59 dB, unmet |
+
+The drift bench trims at 27 C by a successive approximation on operating points of the analog top, not with the controller, whose clocked comparator has no operating point. The model, the logic bench, the reset test, the flow, the layout and the planted faults are not built yet and stand in `signoff/pending`, with the open DAC and comparator matching items.
 
 ## Building and signing off
 
@@ -51,7 +72,7 @@ make signoff      # netlists the schematics, compiles the controller, runs `sign
 make test         # the measurement tests (pytest) and the controller bench (Icarus)
 ```
 
-The project needs `signoff`, its sign-off tool, on the PATH. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failing item in `signoff/pending`, which CI prints. `.ci/run` installs pytest, builds everything, runs the tests and each configuration in `signoff/` whole, and prints `signoff/pending`.
+The project needs `signoff`, its sign-off tool, on the PATH. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failing item in `signoff/pending`, which CI prints. `.ci/run` installs pytest, builds everything, runs the tests and each configuration in `signoff/` whole, and prints `signoff/pending`. On a clean clone on an 8-core machine it took 2644 s, and its sign-off ended SIGNOFF OPEN with 11 of 19 rows met and the other 8 (model, logic and flow rows, not built yet) pending. Most of the time goes to the 30 mismatch samples and to the transients at 2 GHz, which need about 30 time points a nanosecond; a 2-core machine will take about four times as long.
 
 ## Layout of the project
 
