@@ -30,13 +30,13 @@ The detector is a type III Meyer MOS detector in saturation (S. Rami, "RF/Microw
 | cal | in | a rising edge starts a calibration; hold it high until cal_done falls (at most three clock cycles), then keep RF idle until cal_done rises |
 | rst_n | in | asynchronous reset of the controller, code to 64 |
 | vout | out | vrep_out + about 17 (vrect - vrep) |
-| vrep_out | out | buffered replica level, about 0.33 V at tt |
+| vrep_out | out | buffered replica level, about 0.33 V at tt_27C_1v80 (operating point of the core schematic) |
 | code[6:0] | out | offset code, held after calibration |
 | cal_done | out | high once the code is valid |
 | vdd, vss | supply | 1.62 to 1.98 V analog supply and ground |
 | dvdd | supply | controller and its output buffers |
 
-A higher code sinks more current from VGR, so vrep and vrep_out fall and vout - vrep_out rises. Each search keeps a trial bit while vout is below vrep_out, and the half-LSB cell sinks from VGD during both searches so that each search rounds. The second search swaps the comparator inputs and inverts the decision, and the controller applies the rounded mean of the two codes. A calibration takes 413 clock cycles (41.3 us).
+A higher code sinks more current from VGR, so vrep and vrep_out fall and vout - vrep_out rises. Each search keeps a trial bit while vout is below vrep_out, and the half-LSB cell sinks from VGD during both searches so that each search rounds. The second search swaps the comparator inputs and inverts the decision, and the controller applies the rounded mean of the two codes. A calibration takes 413 clock cycles (41.3 us), as counted by the controller bench on the RTL.
 
 ## Results
 
