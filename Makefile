@@ -2,8 +2,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := gloss_core gloss_opamp gloss_feedback gloss_buffer gloss_dac gloss_comparator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON   ?= python3
+JOBS     ?= 2
 
-.PHONY: all netlists schematics rtl test controller-test signoff clean
+.PHONY: all netlists schematics rtl test controller-test signoff crossings clean
 
 all: netlists rtl
 
@@ -43,3 +44,9 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# crossings of the ranges outside the sign-off corners, run once outside CI
+CROSSINGS := ss_m20C_1v62,ff_85C_1v62,ff_m20C_1v98_rc_high,ss_85C_1v62_rc_low
+crossings: all
+	signoff sim crossings/gloss_crossings.toml tap loop dac comparator supply --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/blocks
+	signoff sim crossings/gloss_crossings.toml chain --corner tt_27C_1v80 --at f_rf=0.5e9,3e9 -j $(JOBS) --out build/crossings/band

@@ -2,7 +2,7 @@
 * supplies ramp in 1 us, rst_n releases at 2 us, cal is held from 5 to 7 us, after the
 * 20 pF dac bias line has settled
 
-.subckt gloss_bench_env vdd dvdd iref clk rst_n cal sample sample_n reset
+.subckt gloss_bench_env vdd dvdd iref clk rst_n cal sample sample_n reset adc_start=27u
 vsupply vdd 0 pwl(0 0 1u {vdd})
 vdigital dvdd 0 pwl(0 0 1u {dvdd})
 
@@ -20,8 +20,10 @@ rrst rst_source rst_n 50
 vcal cal_source 0 pwl(0 0 5u 0 5.001u {dvdd} 7u {dvdd} 7.001u 0)
 rcal cal_source cal 50
 
-* adc sampling: reset 0.5 to 0.9 us, sample 0 to 0.1 us of every microsecond
-vsample sample 0 pulse(0 {vdd} 1u 1n 1n 98n 1u)
-vsample_n sample_n 0 pulse({vdd} 0 1u 1n 1n 98n 1u)
-vreset reset 0 pulse(0 {vdd} 0.5u 1n 1n 398n 1u)
+* adc sampling: the chip's adc is idle while cal_done is low, so it starts at
+* adc_start, after the calibration; then reset 0.5 to 0.9 us and sample 0 to 0.1 us
+* of every microsecond
+vsample sample 0 pulse(0 {vdd} {adc_start} 1n 1n 98n 1u)
+vsample_n sample_n 0 pulse({vdd} 0 {adc_start} 1n 1n 98n 1u)
+vreset reset 0 pulse(0 {vdd} {adc_start - 0.5u} 1n 1n 398n 1u)
 .ends gloss_bench_env

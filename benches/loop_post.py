@@ -1,4 +1,4 @@
-"""Phase margins of both amplifier loops from the loop gains that loop.sp wrote."""
+"""Phase margins of the amplifier and follower loops from the loop gains that loop.sp wrote."""
 
 import os
 import sys
@@ -31,7 +31,9 @@ def main():
         amplifier = measure.phase_margin_deg(*read_loop(os.path.join(folder, f"amp_loop_{switch}.txt")))
         buffer = measure.phase_margin_deg(*read_loop(os.path.join(folder, f"buffer_loop_{switch}.txt")))
         print(f"phase_margin_deg = {amplifier:.2f}")
+        follower = measure.phase_margin_deg(*read_loop(os.path.join(folder, f"follower_loop_{switch}.txt")))
         print(f"buffer_phase_margin_deg = {buffer:.2f}")
+        print(f"follower_phase_margin_deg = {follower:.2f}")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-settle: output 500 ns after a 70 to 150 mV peak step and back, at 2 GHz
+settle: adc reading 500 ns after a 70 to 150 mV peak step and back, at 0.5 GHz
 .include $ROOT/spice/gloss_top.spice
 .include $ROOT/spice/gloss_afe.spice
 .include $ROOT/spice/gloss_logic.spice
@@ -9,30 +9,43 @@ settle: output 500 ns after a 70 to 150 mV peak step and back, at 2 GHz
 * newton tolerance below 1e-5 leaves a false dc at the rf gate
 .options reltol=1e-5
 
-xenv vdd dvdd iref clk rst_n cal sample sample_n reset gloss_bench_env
+xenv vdd dvdd iref clk rst_n cal sample sample_n reset gloss_bench_env adc_start=28u
 xtop vdd dvdd 0 rf_tap iref clk rst_n cal vout vrep_out cal_done gloss_top
 xadc_out vout vdd 0 sample sample_n reset gloss_adc_load
 xadc_rep vrep_out vdd 0 sample sample_n reset gloss_adc_load
 
-* 70 mV peak from 49 us, 150 mV from 50 us, 70 mV again from 51 us; the adc
-* samples at each step
-vbase rf_source s1 sin(0 0.14 2G 49u)
-vup s1 s2 sin(0 0.16 2G 50u)
-vdown s2 0 sin(0 -0.16 2G 51u)
+* settling is a baseband property, so the drive is at the bottom of the band, where a
+* transient is four times cheaper; each step falls 502 ns before an adc window closes,
+* and its final level is held 3.5 us after it
+vbase rf_source s1 sin(0 0.14 0.5G 28.6u)
+vup s1 s2 sin(0 0.16 0.5G 30.598u)
+vdown s2 0 sin(0 -0.16 0.5G 34.598u)
 rsource rf_source rf_tap 50
 rterm rf_tap 0 50
 
 .control
 set num_threads=1
-save vout vrep_out cal_done
-tran 9.7n 52u
-let out = v(vout) - v(vrep_out)
-meas tran cal_done_v find v(cal_done) at=47.9u
-meas tran rise_at avg out from=50.49u to=50.51u
-meas tran rise_final avg out from=50.86u to=50.99u
-meas tran fall_at avg out from=51.49u to=51.51u
-meas tran fall_final avg out from=51.86u to=51.99u
+save vout vrep_out cal_done xadc_out.hold xadc_rep.hold
+tran 9.7n 38.15u
+let held = v(xadc_out.hold) - v(xadc_rep.hold)
+let rise_step_us = 30.598
+let rise_close_us = 31.1
+let rise_final_close_us = 34.1
+let fall_step_us = 34.598
+let fall_close_us = 35.1
+let fall_final_close_us = 38.1
+meas tran cal_done_v find v(cal_done) at=27.9u
+meas tran rise_at find held at=31.3u
+meas tran rise_final find held at=34.3u
+meas tran fall_at find held at=35.3u
+meas tran fall_final find held at=38.15u
 echo "cal_done_v = $&cal_done_v"
+echo "rise_step_us = $&rise_step_us"
+echo "rise_close_us = $&rise_close_us"
+echo "rise_final_close_us = $&rise_final_close_us"
+echo "fall_step_us = $&fall_step_us"
+echo "fall_close_us = $&fall_close_us"
+echo "fall_final_close_us = $&fall_final_close_us"
 echo "rise_at = $&rise_at"
 echo "rise_final = $&rise_final"
 echo "fall_at = $&fall_at"

@@ -82,3 +82,28 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - medium
      - The user holds cal high until cal_done falls, which takes at most three clock cycles, then keeps rf idle until cal_done rises.
      - controller bench (second calibration, restart during a search)
+   * - DR15
+     - The detector devices (W 2.5 / L 1.8 um at 7.5 uA) had an ft of 0.44 GHz at tt_27C_1v80, so the 0.5 to 3 GHz band lay 1.1 to 7 times above it. The kit's BSIM4 transport current is quasi-static, so no transient shows the loss.
+     - high
+     - W 6.4 / L 0.7 um at 50 uA keeps the gate area and the overdrive. The tails are 200 um wide, the VG diode keeps the current density, and the op-amp output stage was halved to hold the supply current.
+     - loop prints rectifier_ft_ghz at every corner; tap, supply, chain and offset rows
+   * - DR16
+     - A 1 pF ADC input reset to ground before each sample left vout - vrep_out 3.3 mV low at the end of the window with no RF (tt_27C_1v80), against 3.74 mV for 20 mV peak, and calibration could not null it.
+     - high
+     - vout is driven by a copy of the vrep_out follower, with the feedback closed at the op-amp output ahead of it, so the two ADC inputs recover alike.
+     - chain and offset print the held readings (held_zero at every corner, held_residual_offset over 30 samples); loop prints follower_phase_margin_deg
+   * - DR17
+     - The ADC windows fell on the amplitude steps, so some levels were held 100 ns after a step and others never.
+     - high
+     - Each level has its own ADC period and changes at least 500 ns before the window closes.
+     - chain and offset timing; held_zero and held_residual_offset
+   * - DR18
+     - The ADC sampled during calibration, and the outputs recovering at different speeds left 0.5 to 1.5 LSB at the comparator, depending on the strobe phase.
+     - medium
+     - The ADC does not sample while cal_done is low. The rule stands beside the RF-idle rule in the integration rules, and the bench ADC starts after calibration.
+     - README integration rules; every whole-circuit bench starts its ADC at 28 us, after cal_done
+   * - DR19
+     - The settling bench took its final level 0.86 to 0.99 us after each step, so a 400 ns tail read -0.74 dB and passed the 1 dB row.
+     - medium
+     - The final level is held 3.5 us after each step, and the settling measurement refuses a final taken earlier than 3 us.
+     - settle at every corner; tests of the settling measurement with a 400 ns first-order step that must fail

@@ -83,6 +83,26 @@ def settling_error_db(value, final):
     return change_db(value, final)
 
 
+SETTLING_DELAY = 500e-9
+SETTLING_TOLERANCE = 10e-9
+FINAL_AFTER = 3e-6
+
+
+def settling_error_db_timed(step_time, sample_time, value, final_time, final):
+    """Settling error of a reading taken 500 ns after a step, against a final level taken
+    at least 3 us after it.
+
+    A final taken earlier would still hold part of a slow tail and hide it.
+    """
+    _check_levels([step_time, sample_time, final_time], [value, final, 0.0])
+    delay = sample_time - step_time
+    if abs(delay - SETTLING_DELAY) > SETTLING_TOLERANCE:
+        raise MeasureError(f"reading taken {delay * 1e9:.1f} ns after the step, not 500 ns")
+    if final_time - step_time < FINAL_AFTER:
+        raise MeasureError(f"final level taken {(final_time - step_time) * 1e6:.2f} us after the step, under 3 us")
+    return change_db(value, final)
+
+
 def largest_change_db(values, reference):
     """Largest change_db of any value against the reference."""
     if not values:

@@ -2,7 +2,7 @@
 
 module gloss_cal #(
     parameter int CLOCK_NS = 100,
-    parameter int TAU_NS = 645
+    parameter int TAU_NS = 300
 ) (
     input  logic       clk,
     input  logic       rst_n,

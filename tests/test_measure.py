@@ -161,3 +161,60 @@ def test_read_figures_missing_or_garbled(tmp_path):
         m.read_figures(log, ["out_c"])
     with pytest.raises(OSError):
         m.read_figures(tmp_path / "absent.log", ["out_a"])
+
+
+def first_order(start, final, tau, t):
+    return final + (start - final) * math.exp(-t / tau)
+
+
+def test_slow_rise_fails_the_settling_bar():
+    # a 400 ns first-order step from the 70 mV to the 150 mV output misses 1 dB at 500 ns
+    low, high = 0.07 ** 2, 0.15 ** 2
+    at = first_order(low, high, 400e-9, 500e-9)
+    final = first_order(low, high, 400e-9, 3.5e-6)
+    error = m.settling_error_db_timed(10e-6, 10.5e-6, at, 13.5e-6, final)
+    assert error == pytest.approx(abs(10 * math.log10(at / final)), rel=1e-12)
+    assert 1.05 < error < 1.15
+
+
+def test_slow_fall_fails_the_settling_bar():
+    low, high = 0.07 ** 2, 0.15 ** 2
+    at = first_order(high, low, 400e-9, 500e-9)
+    final = first_order(high, low, 400e-9, 3.5e-6)
+    assert m.settling_error_db_timed(10e-6, 10.5e-6, at, 13.5e-6, final) > 1.0
+
+
+def test_fast_step_passes_the_settling_bar():
+    low, high = 0.07 ** 2, 0.15 ** 2
+    at = first_order(low, high, 100e-9, 500e-9)
+    final = first_order(low, high, 100e-9, 3.5e-6)
+    assert m.settling_error_db_timed(10e-6, 10.502e-6, at, 13.5e-6, final) < 0.1
+
+
+def test_late_final_is_refused():
+    # a final taken 0.9 us after the step reads the 400 ns tail as -0.74 dB
+    low, high = 0.07 ** 2, 0.15 ** 2
+    at = first_order(low, high, 400e-9, 500e-9)
+    final = first_order(low, high, 400e-9, 0.9e-6)
+    assert m.change_db(at, final) < 1.0
+    with pytest.raises(m.MeasureError):
+        m.settling_error_db_timed(10e-6, 10.5e-6, at, 10.9e-6, final)
+
+
+def test_reading_off_the_500_ns_point_is_refused():
+    with pytest.raises(m.MeasureError):
+        m.settling_error_db_timed(10e-6, 10.9e-6, 1.0, 13.5e-6, 1.0)
+    with pytest.raises(m.MeasureError):
+        m.settling_error_db_timed(10.5e-6, 10e-6, 1.0, 13.5e-6, 1.0)
+
+
+def test_settling_factor_of_two():
+    assert m.settling_error_db_timed(0.0, 500e-9, 2.0, 4e-6, 1.0) == pytest.approx(10 * math.log10(2))
+    assert m.settling_error_db_timed(0.0, 500e-9, 0.5, 4e-6, 1.0) == pytest.approx(10 * math.log10(2))
+
+
+def test_settling_garbled_input_is_refused():
+    with pytest.raises(m.MeasureError):
+        m.settling_error_db_timed(0.0, 500e-9, float("nan"), 4e-6, 1.0)
+    with pytest.raises(m.MeasureError):
+        m.settling_error_db_timed(0.0, 500e-9, -0.1, 4e-6, 1.0)

@@ -3,7 +3,7 @@
 module gloss_cal_tb;
 
     localparam real CLOCK_NS = 100.0;
-    localparam real TAU_NS = 645.0;
+    localparam real TAU_NS = 300.0;
     localparam int TIMEOUT_CYCLES = 2000;
 
     // cal edge through the synchroniser, then two searches of seven trials and a strobe each

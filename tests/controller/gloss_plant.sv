@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module gloss_plant #(
-    parameter real TAU_NS = 645.0,
+    parameter real TAU_NS = 300.0,
     parameter real STEP_NS = 5.0,
     parameter real DECIDE_NS = 90.0
 ) (

@@ -63,7 +63,7 @@ def mos(kind, name, d, g, s, b, W, L, nf, note=""):
 
 
 OPAMP = dict(in_w=240, in_l=0.5, in_nf=24, load_w=12, load_l=4, bias_w=40, bias_l=1, bias_nf=4,
-             cc_w=12, cc_l=12, second_w=64, second_nf=8, tail_ratio=3, out_ratio=8)
+             cc_w=12, cc_l=12, second_w=32, second_nf=4, tail_ratio=3, out_ratio=4)
 
 
 def opamp(q=OPAMP):

@@ -61,3 +61,15 @@ The first DAC built each element from three 0.8/17 nfets in series and the low b
 ## Bias rested at zero current after the supply ramp
 
 The first whole-circuit transient from a supply ramp left every bias at zero: vbc stayed at 26 mV and the ideal 10 uA reference charged iref to 93 V. The feed of the pfet mirror diode had a cascode gated by vbc, and vbc came from that same pfet mirror, so the loop had a stable state with no current. The operating point had found the other state, so only a transient showed it. The feed is now a plain sink gated by iref, which breaks the loop, and the bench reference is a pfet mirror on the supply, so it cannot drive iref above vdd. A core-only transient at ss_m20C_1v62 now brings vrect past 0.3 V 0.89 us into a 1 us ramp. Without the cascode the pfet mirror runs 7.5% high, which R_set (40.5 kOhm) and a 9.3 um dac bias device take up.
+
+## Rectifier slower than its signal
+
+The detector devices of the first cut (W 2.5 / L 1.8 um at 7.5 uA) had an ft of 0.44 GHz at tt_27C_1v80, below the 0.5 to 3 GHz band. No transient showed the loss, because the kit's BSIM4 transport current is quasi-static. The devices are now W 6.4 / L 0.7 um at 50 uA, with the same gate area and overdrive, and the loop bench prints an ft of 3.03, 3.27, 2.72 and 3.37 GHz at tt_27C_1v80, ss_m20C_1v62, ss_85C_1v62 and ff_m20C_1v98. The tails grew to 200 um at 100 uA, and the supply current in an operating point rose to 526 uA at ff_m20C_1v98 against the 550 uA limit, so the op-amp output stage was halved to 40 uA and the VG diode feed to about 32 uA.
+
+## ADC kick held in the output
+
+A 1 pF ADC input reset to ground pulls each output to about 80 mV at the start of its sample. With vout driven by the op-amp, vout - vrep_out was held 3.3 mV below its settled value with no RF. A copy of the vrep_out follower on vout was not enough at first. The follower's input pair passed the kick back into the op-amp output, which recovers with the amplifier's closed loop (crossover about 3 MHz), and the feedback network's reference was the kicked vrep_out, which reached the op-amp input through C2. The chain bench at tt_27C_1v80 held 5.2 mV below the settled zero (held_residual_ratio 1.35). The network's reference is now vrep, and the follower's input sits on 5 pF fed from the op-amp output through 8 kOhm. In a scratch transient of the analog front end at a fixed code, the two held errors then differ by 0.54, 0.65, 0.94 and 0.0 mV at the four corners, against 4.8 mV before. A 2 kOhm feed matched better at tt_27C_1v80 (0.13 mV) but left the amplifier 51.5 degrees of margin at ff_m20C_1v98, and a capacitor on the op-amp output itself made the recovery slower.
+
+## Comparator offset after the resize
+
+The pair is now 80/1.2 um, the pfet cross pair 32/0.5 um and the nfet cross pair 8/0.5 um, since the cross pairs' mismatch reaches the input nearly unattenuated. The comparator bench gives 0.90 mV sigma over 30 samples at ss_m20C_1v62. With 107 um input resistors the low-pass was 301 ns at ss_85C_1v62 (resistors and capacitors high), over the controller's 300 ns wait, so they are 100 um long (283 ns). At each strobe edge p1 and p2 swing to about -0.64 V for 1.5 ns, because the wide pair draws channel charge from its drains as the tail rises. The reset nfets' junctions clamp them. This substrate injection stays in the design and is noted for the layout, which must give those junctions a guard ring.
