@@ -6,7 +6,7 @@ JOBS     ?= 2
 
 .PHONY: all netlists schematics rtl test controller-test signoff crossings clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -22,6 +22,22 @@ schematics:
 	$(PYTHON) xschem/generators/gloss_dac.py
 	$(PYTHON) xschem/generators/gloss_comparator.py
 	$(PYTHON) xschem/generators/gloss_amplifiers.py
+
+# the core's layout, drawn by the kit's device generators in magic
+# magic exits 0 after a script error, so the gds is removed first and checked after
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout layout-png
+
+layout: build/layout/gloss_core.gds
+
+build/layout/gloss_core.gds: layout/gloss_core.tcl
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+layout-png: build/layout/gloss_core.gds
+	$(PYTHON_EXE) layout/render_png.py $< doc/gloss_core_layout.png
 
 rtl: build/rtl/gloss_cal.vvp
 

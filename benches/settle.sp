@@ -17,7 +17,7 @@ xadc_rep vrep_out vdd 0 sample sample_n reset gloss_adc_load
 * settling is a baseband property, so the drive is at the bottom of the band, where a
 * transient is four times cheaper; each step falls 502 ns before an adc window closes,
 * and its final level is held 3.5 us after it
-vbase rf_source s1 sin(0 0.14 0.5G 28.6u)
+vbase rf_source s1 sin(0 0.14 0.5G 29.6u)
 vup s1 s2 sin(0 0.16 0.5G 30.598u)
 vdown s2 0 sin(0 -0.16 0.5G 34.598u)
 rsource rf_source rf_tap 50

@@ -55,8 +55,8 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
    * - DR9
      - The decision waits were counted at the typical low-pass and left half an LSB unsettled at the slowest corner.
      - medium
-     - Waits are sized at ss_85C_1v62 with resistors and capacitors high (645 ns).
-     - chain at ss_85C_1v62; the controller bench checks the calibration length against the wait formula
+     - Waits are sized for the slowest low-pass at any corner (645 ns in the first cut, 300 ns since the low-pass was shortened to 284 ns at most).
+     - comparator at every corner (comparator_lowpass, at most 300 ns); chain at ss_85C_1v62; the controller bench checks the calibration length against the wait formula
    * - DR10
      - A global 17 ps maximum step over the calibration would put CI far past its time.
      - low
@@ -76,7 +76,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - The budget treated the DAC mismatch as an offset. The 63-to-64 carry swaps 64 units for 63 others, so its step error has about the same sigma, nearly 2 LSB.
      - high
      - The step error is budgeted apart: the largest step plus the search error must stay below the 20 mV output at three sigma. The unit sources are sized for it.
-     - not covered yet: a scratch run of the DAC alone gives 0.39 LSB sigma on the 63-to-64 step (30 samples at ss_m20C_1v62), over the budget; no bench checks the carries
+     - dac, 30 samples at ss_m20C_1v62 (dac_carry_step, 0.375 LSB at three sigma); the planted fault dac_bit5_copy_missing
    * - DR14
      - A stale cal_done lets the user turn rf on during a recalibration, and a cal pulse shorter than a clock can be missed.
      - medium

@@ -91,17 +91,17 @@ T {5 pF hold, ripple
 under 1 mV at 0.5 GHz} 440 100 0 0 0.2 0.2 {}
 N 420 -20 420 30 {lab=vrect}
 N 420 90 420 260 {lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 290 60 0 0 {name=M_tc_d L=0.5 W=200 nf=20 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 290 60 0 0 {name=M_tc_d L=0.5 W=200 nf=10 mult=1
 ad="expr('int((@nf + 1) / 2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2) / 2) * @W / @nf * 0.29')"
 pd="expr('2 * int((@nf + 1) / 2) * (@W / @nf + 0.29)')"
 ps="expr('2 * int((@nf + 2) / 2) * (@W / @nf + 0.29)')"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {tail cascode, 20 units} 330 30 0 0 0.2 0.2 {}
+T {tail cascode, 10 units} 330 30 0 0 0.2 0.2 {}
 C {lab_pin.sym} 270 60 0 0 {name=l2 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 310 60 0 1 {name=l3 sig_type=std_logic lab=vss}
 N 310 90 310 130 {lab=tail_d}
-C {sky130_fd_pr/nfet_01v8.sym} 290 160 0 0 {name=M_t_d L=2 W=200 nf=20 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 290 160 0 0 {name=M_t_d L=2 W=200 nf=10 mult=1
 ad="expr('int((@nf + 1) / 2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2) / 2) * @W / @nf * 0.29')"
 pd="expr('2 * int((@nf + 1) / 2) * (@W / @nf + 0.29)')"
@@ -160,7 +160,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 60 0 0 {name=Ch_r model=cap_mim_m3_1 W=25
 T {equal to Ch_d} 1140 100 0 0 0.2 0.2 {}
 N 1120 -20 1120 30 {lab=vrep}
 N 1120 90 1120 260 {lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 990 60 0 0 {name=M_tc_r L=0.5 W=200 nf=20 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 990 60 0 0 {name=M_tc_r L=0.5 W=200 nf=10 mult=1
 ad="expr('int((@nf + 1) / 2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2) / 2) * @W / @nf * 0.29')"
 pd="expr('2 * int((@nf + 1) / 2) * (@W / @nf + 0.29)')"
@@ -170,7 +170,7 @@ T {copy of M_tc_d} 1030 30 0 0 0.2 0.2 {}
 C {lab_pin.sym} 970 60 0 0 {name=l8 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 1010 60 0 1 {name=l9 sig_type=std_logic lab=vss}
 N 1010 90 1010 130 {lab=tail_r}
-C {sky130_fd_pr/nfet_01v8.sym} 990 160 0 0 {name=M_t_r L=2 W=200 nf=20 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 990 160 0 0 {name=M_t_r L=2 W=200 nf=10 mult=1
 ad="expr('int((@nf + 1) / 2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2) / 2) * @W / @nf * 0.29')"
 pd="expr('2 * int((@nf + 1) / 2) * (@W / @nf + 0.29)')"
@@ -265,31 +265,31 @@ N -100 560 -100 760 {lab=iref}
 N -100 760 -40 760 {lab=iref}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -160 700 0 0 {name=Cb_n model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
 T {1 pF on the
-sink gates} -260 740 0 0 0.2 0.2 {}
+sink gates} -330 740 0 0 0.2 0.2 {}
 N -160 560 -160 670 {lab=iref}
 N -160 730 -160 900 {lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -20 640 0 0 {name=M_c_in L=0.5 W=20 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -20 640 0 0 {name=M_c_in L=0.5 W=20 nf=1 mult=1
 ad="expr('int((@nf + 1) / 2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2) / 2) * @W / @nf * 0.29')"
 pd="expr('2 * int((@nf + 1) / 2) * (@W / @nf + 0.29)')"
 ps="expr('2 * int((@nf + 2) / 2) * (@W / @nf + 0.29)')"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {input cascode,
-2 units} 30 590 0 0 0.2 0.2 {}
+one unit} 30 590 0 0 0.2 0.2 {}
 C {lab_pin.sym} -40 640 0 0 {name=l21 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 0 640 0 1 {name=l22 sig_type=std_logic lab=vss}
 N 0 670 0 730 {lab=in_mid}
-C {sky130_fd_pr/nfet_01v8.sym} -20 760 0 0 {name=M_in L=2 W=20 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -20 760 0 0 {name=M_in L=2 W=20 nf=1 mult=1
 ad="expr('int((@nf + 1) / 2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2) / 2) * @W / @nf * 0.29')"
 pd="expr('2 * int((@nf + 1) / 2) * (@W / @nf + 0.29)')"
 ps="expr('2 * int((@nf + 2) / 2) * (@W / @nf + 0.29)')"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {iref input, 2 units
-of 10/2 at 5 uA} 30 800 0 0 0.2 0.2 {}
+T {iref input, one unit
+of 20/2 at 10 uA} 30 800 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 760 0 1 {name=l23 sig_type=std_logic lab=vss}
 N 0 790 0 900 {lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 180 500 0 0 {name=M_p_d L=1 W=20 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 180 500 0 0 {name=M_p_d L=1 W=20 nf=1 mult=1
 ad="expr('int((@nf + 1) / 2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2) / 2) * @W / @nf * 0.29')"
 pd="expr('2 * int((@nf + 1) / 2) * (@W / @nf + 0.29)')"
@@ -304,7 +304,7 @@ N 200 600 200 730 {lab=vbp}
 N 140 600 200 600 {lab=vbp}
 N 140 500 140 600 {lab=vbp}
 N 140 500 160 500 {lab=vbp}
-C {sky130_fd_pr/nfet_01v8.sym} 180 760 0 0 {name=M_s_p L=2 W=20 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 180 760 0 0 {name=M_s_p L=2 W=20 nf=1 mult=1
 ad="expr('int((@nf + 1) / 2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2) / 2) * @W / @nf * 0.29')"
 pd="expr('2 * int((@nf + 1) / 2) * (@W / @nf + 0.29)')"
@@ -344,7 +344,7 @@ pd="expr('2 * int((@nf + 1) / 2) * (@W / @nf + 0.29)')"
 ps="expr('2 * int((@nf + 2) / 2) * (@W / @nf + 0.29)')"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {weak diode, vbc leaves
-about 0.15 V on the sinks} 330 820 0 0 0.2 0.2 {}
+about 0.15 V on the sinks} 345 840 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 760 0 1 {name=l30 sig_type=std_logic lab=vss}
 N 400 790 400 900 {lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 480 680 0 0 {name=Cb_bc model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
@@ -366,19 +366,19 @@ C {lab_pin.sym} 650 500 0 1 {name=l32 sig_type=std_logic lab=vdd}
 N 650 470 650 420 {lab=vdd}
 N 650 530 650 580 {lab=ib_dac}
 N 650 580 690 580 {lab=ib_dac}
-C {sky130_fd_pr/nfet_01v8.sym} 830 640 0 0 {name=M_c_amp L=0.5 W=20 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 830 640 0 0 {name=M_c_amp L=0.5 W=20 nf=1 mult=1
 ad="expr('int((@nf + 1) / 2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2) / 2) * @W / @nf * 0.29')"
 pd="expr('2 * int((@nf + 1) / 2) * (@W / @nf + 0.29)')"
 ps="expr('2 * int((@nf + 2) / 2) * (@W / @nf + 0.29)')"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {cascode, 2 units} 870 600 0 0 0.2 0.2 {}
+T {cascode, one unit} 870 600 0 0 0.2 0.2 {}
 C {lab_pin.sym} 810 640 0 0 {name=l33 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 850 640 0 1 {name=l34 sig_type=std_logic lab=vss}
 N 850 610 850 560 {lab=ib_amp}
 N 850 560 880 560 {lab=ib_amp}
 N 850 670 850 730 {lab=amp_mid}
-C {sky130_fd_pr/nfet_01v8.sym} 830 760 0 0 {name=M_s_amp L=2 W=20 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 830 760 0 0 {name=M_s_amp L=2 W=20 nf=1 mult=1
 ad="expr('int((@nf + 1) / 2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2) / 2) * @W / @nf * 0.29')"
 pd="expr('2 * int((@nf + 1) / 2) * (@W / @nf + 0.29)')"
@@ -389,19 +389,19 @@ T {op-amp bias,
 C {lab_pin.sym} 810 760 0 0 {name=l35 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 850 760 0 1 {name=l36 sig_type=std_logic lab=vss}
 N 850 790 850 900 {lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1030 640 0 0 {name=M_c_buf L=0.5 W=20 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1030 640 0 0 {name=M_c_buf L=0.5 W=20 nf=1 mult=1
 ad="expr('int((@nf + 1) / 2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2) / 2) * @W / @nf * 0.29')"
 pd="expr('2 * int((@nf + 1) / 2) * (@W / @nf + 0.29)')"
 ps="expr('2 * int((@nf + 2) / 2) * (@W / @nf + 0.29)')"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {cascode, 2 units} 1070 600 0 0 0.2 0.2 {}
+T {cascode, one unit} 1070 600 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1010 640 0 0 {name=l37 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 1050 640 0 1 {name=l38 sig_type=std_logic lab=vss}
 N 1050 610 1050 560 {lab=ib_buf}
 N 1050 560 1080 560 {lab=ib_buf}
 N 1050 670 1050 730 {lab=buf_mid}
-C {sky130_fd_pr/nfet_01v8.sym} 1030 760 0 0 {name=M_s_buf L=2 W=20 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1030 760 0 0 {name=M_s_buf L=2 W=20 nf=1 mult=1
 ad="expr('int((@nf + 1) / 2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2) / 2) * @W / @nf * 0.29')"
 pd="expr('2 * int((@nf + 1) / 2) * (@W / @nf + 0.29)')"
@@ -412,19 +412,19 @@ T {buffer bias,
 C {lab_pin.sym} 1010 760 0 0 {name=l39 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 1050 760 0 1 {name=l40 sig_type=std_logic lab=vss}
 N 1050 790 1050 900 {lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1230 640 0 0 {name=M_c_out L=0.5 W=20 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1230 640 0 0 {name=M_c_out L=0.5 W=20 nf=1 mult=1
 ad="expr('int((@nf + 1) / 2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2) / 2) * @W / @nf * 0.29')"
 pd="expr('2 * int((@nf + 1) / 2) * (@W / @nf + 0.29)')"
 ps="expr('2 * int((@nf + 2) / 2) * (@W / @nf + 0.29)')"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {cascode, 2 units} 1270 600 0 0 0.2 0.2 {}
+T {cascode, one unit} 1270 600 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1210 640 0 0 {name=l41 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 1250 640 0 1 {name=l42 sig_type=std_logic lab=vss}
 N 1250 610 1250 560 {lab=ib_out}
 N 1250 560 1280 560 {lab=ib_out}
 N 1250 670 1250 730 {lab=out_mid}
-C {sky130_fd_pr/nfet_01v8.sym} 1230 760 0 0 {name=M_s_out L=2 W=20 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1230 760 0 0 {name=M_s_out L=2 W=20 nf=1 mult=1
 ad="expr('int((@nf + 1) / 2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2) / 2) * @W / @nf * 0.29')"
 pd="expr('2 * int((@nf + 1) / 2) * (@W / @nf + 0.29)')"

@@ -52,11 +52,11 @@ Series stacks of 2, 4 and 8 DAC elements carried 2.2%, 3.6% and 4.4% less than 1
 
 ## Comparator offset from kickback through the swap switches
 
-The first comparator sizing gave 5.7 mV offset sigma (10 tt mismatch samples of the comparator alone). Larger latch devices brought it only to 5.1 mV. Kickback current through the 1 um wide swap switches during the decision was the cause. Switches of 4 um give 2.5 mV, still above the 1.5 mV target. The two swapped searches cancel the comparator's offset to first order, so the residual-offset run is the judge.
+The first comparator sizing gave 5.7 mV offset sigma (10 tt mismatch samples of the comparator alone). Larger latch devices brought it only to 5.1 mV. Kickback current through the 1 um wide swap switches during the decision was the cause. Switches of 4 um gave 2.5 mV, still above the 1.5 mV target, until the resize below.
 
 ## DAC stacks made every bench with rf seven times slower
 
-The first DAC built each element from three 0.8/17 nfets in series and the low bits from series chains of elements, 216 devices in all. In a 0.6 us transient of the analog top with 100 mV at 2 GHz it took 76 s, against 10.5 s with the DAC replaced by three current sources, so a whole-circuit bench did not finish in 60 minutes. The long chains of high-impedance nodes were the cost, not the device count alone. Each element is now one 0.8/17 nfet, and bits 0 to 2 and the half-LSB cell run from their own 40 nA line, which one element feeds through a pfet mirror. The DAC has 91 devices and the same transient takes 30 s. The price is matching. The error of the 63-to-64 step grew from 0.10 to 0.39 LSB sigma (30 samples at ss_m20C_1v62, scratch run of the DAC alone), against a budget of about 0.13 LSB. Resistive degeneration of the elements is the planned fix. The DNL at tt_27C_1v80 is -0.12 LSB at the 7-to-8 and 63-to-64 carries (scratch DC run).
+The first DAC built each element from three 0.8/17 nfets in series and the low bits from series chains of elements, 216 devices in all. In a 0.6 us transient of the analog top with 100 mV at 2 GHz it took 76 s, against 10.5 s with the DAC replaced by three current sources, so a whole-circuit bench did not finish in 60 minutes. The long chains of high-impedance nodes were the cost, not the device count alone. Each element is now one 0.8/17 nfet, and bits 0 to 2 and the half-LSB cell run from their own 40 nA line, which one element feeds through a pfet mirror. The DAC has 91 devices and the same transient takes 30 s. The price is matching. The error of the 63-to-64 step grew from 0.10 to 0.39 LSB sigma (30 samples at ss_m20C_1v62, scratch run of the DAC alone), against a budget of about 0.13 LSB. The DNL at tt_27C_1v80 was -0.12 LSB at the 7-to-8 and 63-to-64 carries (scratch DC run). The carries were repaired with three-device elements, which cost little time now that the low bits have no long chains (see DAC carries over their budget).
 
 ## Bias rested at zero current after the supply ramp
 
@@ -73,3 +73,15 @@ A 1 pF ADC input reset to ground pulls each output to about 80 mV at the start o
 ## Comparator offset after the resize
 
 The pair is now 80/1.2 um, the pfet cross pair 32/0.5 um and the nfet cross pair 8/0.5 um, since the cross pairs' mismatch reaches the input nearly unattenuated. The comparator bench gives 0.90 mV sigma over 30 samples at ss_m20C_1v62. With 107 um input resistors the low-pass was 301 ns at ss_85C_1v62 (resistors and capacitors high), over the controller's 300 ns wait, so they are 100 um long (283 ns). At each strobe edge p1 and p2 swing to about -0.64 V for 1.5 ns, because the wide pair draws channel charge from its drains as the tail rises. The reset nfets' junctions clamp them. This substrate injection stays in the design and is noted for the layout, which must give those junctions a guard ring.
+
+## DAC carries over their budget
+
+With single 0.8/17 elements and the low bits on their own pfet mirror, the dac bench gave 1.35 LSB for the worst carry at three sigma (30 samples at ss_m20C_1v62, mean plus three sigma), against the 0.375 LSB of the budget. Single elements mismatch by about 1%, and the pfet mirror put about 5% of gain error on bits 0 to 2 together, which the 7-to-8 and 63-to-64 carries expose. Each element is now three 0.8/17 nfets in series, and bits 0 to 2 and the half-LSB cell share one element split 16 ways by common-gate 4/4 nfets with gates at vg. The same bench gives 0.282 LSB. Four-device stacks gave 0.226 LSB but were still 0.3% low 5 us after the supply ramp at ss_m20C_1v62 and failed with "Timestep too small" at the first time point at tt_27C_1v80, so three devices are kept. The feed element's drain sits about 0.6 V below the others and lost 0.5% to output conductance, which put +0.036 LSB on every carry, so its top device is 16.75 um long. The generator put label points of two nets on one spot between a diode stack and the inverters, which xschem netlisted as a short, so it now refuses a point that carries two nets.
+
+## Core layout
+
+Magic's device generators place a device by the centre line of its guard ring and a capacitor array by its upper-right unit, which gave p-tap to n-well errors and capacitors over the wiring spines until the script placed them by their outlines. A via2 under the MIM plate of Cc broke capm.8. The first extracted tap capacitance was 42.2 fF, over the 40 fF limit, because the bottom plate of Cc_d lay over the gate-bias tracks. Cc_d and Cc_r now sit beside the gate resistors over bare substrate, and core_tap gives 35.25 fF at tt_27C_1v80. A failed Magic script still exits 0, so the Makefile deletes the GDS first and checks that it was written. The script once reloaded the previous run's .mag and painted over it, which shorted every port in LVS, so it deletes old views first.
+
+## Extracted core slowed every transient
+
+Magic extracts each finger as a device of its own, so the first drawn core (tails of twenty 10 um fingers) had 120 transistors against 34 in the schematic. One offset run at tt_27C_1v80 took 65 s of CPU time against 45 s with the schematic core, which put CI over its time budget. The interdigitated units are now single 20 um fingers, and the extracted core has 68 transistors. The narrower cascode row then put a vbc drain pad 0.44 um from a vbc gate riser, which met1.2 counts as a violation whatever the nets, so the script joins pads of one net that fall closer than 0.52 um on a track.
