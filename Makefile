@@ -57,6 +57,7 @@ test: all controller-test
 
 signoff: all
 	signoff run signoff/gloss.toml
+	signoff run signoff/gloss_core.toml
 
 clean:
 	rm -rf build

@@ -71,5 +71,15 @@ echo "held_110 = $&held_110"
 echo "held_130 = $&held_130"
 echo "held_150 = $&held_150"
 echo "held_180 = $&held_180"
+* what each adc input holds once the window of each level has closed
+let k = 0
+foreach level 000 020 070 090 110 130 150 180
+  let t = 28.14e-6 + k * 1e-6
+  meas tran out_held find v(xadc_out.hold) at=$&t
+  meas tran rep_held find v(xadc_rep.hold) at=$&t
+  echo "held_out_$level = $&out_held"
+  echo "held_rep_$level = $&rep_held"
+  let k = k + 1
+end
 .endc
 .end

@@ -14,9 +14,9 @@ xtop vdd dvdd 0 rf_tap iref clk rst_n cal vout vrep_out cal_done gloss_top
 xadc_out vout vdd 0 sample sample_n reset gloss_adc_load
 xadc_rep vrep_out vdd 0 sample sample_n reset gloss_adc_load
 
-* the 20 mV level starts 0.6 us before the close of the adc window that holds it; it is
-* driven at the bottom of the band, where a transient is four times cheaper, because the
-* kit's transport model rectifies quasi-statically and the rise barely depends on frequency
+* the 20 mV level starts 0.6 us before the close of the adc window that holds it. It is
+* driven at the bottom of the band, where a transient is four times cheaper, and its rise
+* is about 3% below the rise at 2 GHz, which errs toward a larger residual ratio.
 vstep rf_source 0 sin(0 0.04 0.5G 28.5u)
 rsource rf_source rf_tap 50
 rterm rf_tap 0 50
@@ -45,5 +45,15 @@ echo "held_000 = $&held_000"
 echo "held_020 = $&held_020"
 echo "raw_offset_mv = $&raw_mv"
 echo "code = $&code"
+* what each adc input holds once the window of each level has closed
+let k = 0
+foreach level 000 020
+  let t = 28.14e-6 + k * 1e-6
+  meas tran out_held find v(xadc_out.hold) at=$&t
+  meas tran rep_held find v(xadc_rep.hold) at=$&t
+  echo "held_out_$level = $&out_held"
+  echo "held_rep_$level = $&rep_held"
+  let k = k + 1
+end
 .endc
 .end

@@ -90,7 +90,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
    * - DR16
      - A 1 pF ADC input reset to ground before each sample left vout - vrep_out 3.3 mV low at the end of the window with no RF (tt_27C_1v80), against 3.74 mV for 20 mV peak, and calibration could not null it.
      - high
-     - vout is driven by a copy of the vrep_out follower, with the feedback closed at the op-amp output ahead of it, so the two ADC inputs recover alike.
+     - vout is driven by a copy of the vrep_out follower, with the feedback closed at the op-amp output ahead of it, so the two ADC inputs recover alike. The network's reference is vrep, not the kicked vrep_out, and the follower's input sits on 5 pF fed through 8 kOhm, as vrep sits on its hold capacitor.
      - chain and offset print the held readings (held_zero at every corner, held_residual_offset over 30 samples); loop prints follower_phase_margin_deg
    * - DR17
      - The ADC windows fell on the amplitude steps, so some levels were held 100 ns after a step and others never.

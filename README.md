@@ -2,7 +2,7 @@
 
 GLOSS is an embedded RF amplitude detector in SKY130 for the laser-driver output of a 2.5 Gb/s optical transmitter. It turns the swing at the driver's tap (0.5 to 3 GHz) into a DC voltage proportional to its mean square, so that BIST and power control can read the launch amplitude without a probe. It runs from 1.62 to 1.98 V on nfet_01v8 and pfet_01v8, from -20 to 85 C.
 
-The detector is a type III Meyer MOS detector in saturation (S. Rami, "RF/Microwave/Millimeter Wave Embedded Detectors", doctoral dissertation, University of Florida, 2010, chapter 4, "Type III Detector in the Saturation Region"). The tap drives the gate of one nfet source follower through a MIM coupling capacitor. Its source node shares a 5 pF hold capacitor and a fixed tail current with one DC-only device of the same size, so the tap sees one gate. An identical replica gives the no-signal level. A difference amplifier of gain 20 gives vout, a buffer gives vrep_out, and a seven-bit current DAC, set by a successive-approximation controller and a StrongARM comparator, trims the replica so that vout equals vrep_out with no RF.
+The detector is a type III Meyer MOS detector in saturation (S. Rami, "RF/Microwave/Millimeter Wave Embedded Detectors", doctoral dissertation, University of Florida, 2010, chapter 4, "Type III Detector in the Saturation Region"). The tap drives the gate of one nfet source follower (W 6.4 / L 0.7 um at 50 uA, an ft near 3 GHz) through a MIM coupling capacitor. Its source node shares a 5 pF hold capacitor and a 100 uA tail with one DC-only device of the same size, so the tap sees one gate. An identical replica gives the no-signal level. A difference amplifier of gain 20 amplifies vrect - vrep, with its feedback network referred to vrep. Two matched followers drive the outputs, one from the amplifier and one from the replica, so that an ADC load kicks both alike. A seven-bit current DAC, set by a successive-approximation controller and a StrongARM comparator, trims the replica so that vout equals vrep_out with no RF.
 
 ```
  rf_tap --Cc--+--Rg--VGD--Rt--VG--Rt--VGR--Rg--+--Cc-- vss
@@ -14,9 +14,10 @@ The detector is a type III Meyer MOS detector in saturation (S. Rami, "RF/Microw
                  |                      |
               [tail]                 [tail] <---- cascode mirror <-- iref
                  |                      |
-                 +--R1--(+)  opamp  (-)--R1--+      R2 feedback, C2 across R2
-                              |              +--[buffer]--> vrep_out
-                              +------------------------------> vout
+                 +--R1--(+)  opamp  (-)--R1--+      R2 to vrep and to amp_out, C2 across R2
+                              |              +--[follower]--> vrep_out
+                           amp_out --8k--+--[follower]------> vout
+                                        5p
             vout, vrep_out --> [RC, swap] --> StrongARM --> controller --> code[6:0], cal_done
 ```
 
@@ -30,59 +31,86 @@ The detector is a type III Meyer MOS detector in saturation (S. Rami, "RF/Microw
 | cal | in | a rising edge starts a calibration; hold it high until cal_done falls (at most three clock cycles), then keep RF idle until cal_done rises |
 | rst_n | in | asynchronous reset of the controller, code to 64 |
 | vout | out | vrep_out + about 17 (vrect - vrep) |
-| vrep_out | out | buffered replica level, about 0.33 V at tt_27C_1v80 (operating point of the core schematic) |
+| vrep_out | out | buffered replica level, 0.33 V at tt_27C_1v80 and 0.30 to 0.35 V over the corners (operating point of the loop bench, extracted core, DAC at midscale) |
 | code[6:0] | out | offset code, held after calibration |
 | cal_done | out | high once the code is valid |
 | vdd, vss | supply | 1.62 to 1.98 V analog supply and ground |
 | dvdd | supply | controller and its output buffers |
 
-A higher code sinks more current from VGR, so vrep and vrep_out fall and vout - vrep_out rises. Each search keeps a trial bit while vout is below vrep_out, and the half-LSB cell sinks from VGD during both searches so that each search rounds. The second search swaps the comparator inputs and inverts the decision, and the controller applies the rounded mean of the two codes. A calibration takes 413 clock cycles (41.3 us), as counted by the controller bench on the RTL.
+A higher code sinks more current from VGR, so vrep and vrep_out fall and vout - vrep_out rises. Each search keeps a trial bit while vout is below vrep_out, and the half-LSB cell sinks from VGD during both searches so that each search rounds. The second search swaps the comparator inputs and inverts the decision, and the controller applies the rounded mean of the two codes. Before each decision the controller waits for the comparator's input low-pass, counted for a 300 ns time constant. A calibration takes 213 clock cycles (21.3 us), as counted by the controller bench on the RTL.
+
+## Integration rules
+
+| Rule | Reason |
+|---|---|
+| Hold cal high until cal_done falls (at most three clock cycles). | a shorter pulse can be missed by the synchroniser |
+| Keep RF idle from the rising edge of cal until cal_done rises. | the search nulls the offset with no signal |
+| Do not sample the ADC while cal_done is low. | each ADC kick leaves 0.5 to 1.5 LSB at the comparator, depending on where the strobe falls |
+| Read vout - vrep_out as the ADC holds it, with the ADC input shown here: 1 pF reset to ground before each sample, a 100 ns sample once per microsecond, held at the end of the window. | the followers were shown to recover from that load alike, not from a larger one |
+| Allow 500 ns after an RF level change before the ADC window closes. | settling is specified, and judged, 500 ns after a step |
 
 ## Results
 
-Every figure below comes from the schematic (leaf cells netlisted by xschem, with junction areas and estimated wire loads), in the run `signoff run signoff/gloss.toml` made by `.ci/run` on a clean clone. Nothing is drawn or extracted yet, and the real-number model does not exist yet.
+The figures below come from `signoff run signoff/gloss.toml`, as `.ci/run` ran it on a clean clone, with the core as its extracted layout (Magic, capacitance only) and every other cell as its schematic (netlisted by xschem, with junction areas and estimated wire loads). The last column is a run of the same benches with the core's schematic, `signoff sim signoff/gloss.toml chain settle supply tap loop drift --corner tt_27C_1v80 --schematic`. The real-number model does not exist yet.
 
-| Row | Limit | tt_27C_1v80 | ss_m20C_1v62 | ss_85C_1v62 | ff_m20C_1v98 |
-|---|---|---|---|---|---|
-| square-law error, 70 to 150 mV peak at 2 GHz | 0.5 dB | 0.026 dB | 0.045 dB | 0.031 dB | 0.029 dB |
-| square-law error to 180 mV (stretch) | 0.5 dB | 0.034 dB | 0.045 dB | 0.032 dB | 0.034 dB |
-| smallest rise between amplitudes | 0 mV | 3.74 mV | 4.34 mV | 3.33 mV | 4.10 mV |
-| calibrated zero over the output for 20 mV | 1 | 0.28 | 0.24 | 0.34 | 0.25 |
-| settling error 500 ns after 70 to 150 mV | 1 dB | 0.001 dB | 0.005 dB | 0.013 dB | 0.001 dB |
-| settling error 500 ns after 150 to 70 mV | 1 dB | 0.004 dB | 0.011 dB | 0.041 dB | 0.027 dB |
-| amplifier phase margin (adc switch closed / open) | 60 deg | 80.3 / 91.1 deg | 88.9 / 99.8 deg | 88.6 / 99.0 deg | 70.6 / 81.8 deg |
-| buffer phase margin (closed / open) | 60 deg | 76.6 / 80.8 deg | 76.2 / 80.5 deg | 76.9 / 80.9 deg | 76.0 / 80.4 deg |
+| Row | Limit | tt_27C_1v80 | ss_m20C_1v62 | ss_85C_1v62 | ff_m20C_1v98 | tt_27C_1v80, core schematic |
+|---|---|---|---|---|---|---|
+| square-law error, 70 to 150 mV peak at 2 GHz | 0.5 dB | 0.041 dB | 0.083 dB | 0.109 dB | 0.025 dB | 0.039 dB |
+| square-law error to 180 mV (stretch) | 0.5 dB | 0.068 dB | 0.133 dB | 0.109 dB | 0.032 dB | 0.060 dB |
+| smallest rise between amplitudes | 0 mV | 3.74 mV | 4.16 mV | 3.16 mV | 4.25 mV | 3.89 mV |
+| calibrated zero over the output for 20 mV | 1 | 0.33 | 0.29 | 0.46 | 0.27 | 0.32 |
+| held zero over the held rise for 20 mV | 1 | 0.49 | 0.45 | 0.74 | 0.28 | 0.46 |
+| settling error 500 ns after 70 to 150 mV | 1 dB | 0.033 dB | 0.074 dB | 0.052 dB | 0.021 dB | 0.033 dB |
+| settling error 500 ns after 150 to 70 mV | 1 dB | 0.147 dB | 0.185 dB | 0.231 dB | 0.093 dB | 0.147 dB |
+| amplifier phase margin (ADC switch closed / open) | 60 deg | 74.0 / 74.1 deg | 86.3 / 86.3 deg | 82.6 / 82.6 deg | 64.8 / 64.9 deg | 74.0 / 74.1 deg |
+| vrep_out buffer phase margin (closed / open) | 60 deg | 80.2 / 75.3 deg | 79.7 / 74.7 deg | 80.2 / 75.6 deg | 79.9 / 74.8 deg | 80.2 / 75.3 deg |
+| vout follower phase margin (closed / open) | 60 deg | 80.4 / 75.8 deg | 80.0 / 75.2 deg | 80.5 / 76.0 deg | 80.0 / 75.3 deg | 80.4 / 75.8 deg |
+| rectifier ft, gm over 2 pi Cgg (loop bench) | 2 GHz | 3.04 GHz | 3.28 GHz | 2.72 GHz | 3.39 GHz | 3.03 GHz |
+| comparator low-pass time constant | 300 ns | 222 ns | 267 ns | 283 ns | 170 ns | |
+| comparator decision at 1 mV overdrive | 25 ns | 4.2 ns | 11.1 ns | 6.1 ns | 2.9 ns | |
+
+The held rows judge what the ADC holds at the end of its window. The rectifier's ft is printed because the kit's BSIM4 transport current is quasi-static: a device run above its ft shows no loss in any transient, and the chain gives the same square law at 0.5, 2 and 3 GHz (doc/crossings.md).
 
 | Row | Limit | Figure |
 |---|---|---|
-| residual offset after calibration over the output for 20 mV, 30 mismatch samples at ss_m20C_1v62 | 1 | worst 0.78 (sample 17), codes 46 to 87 |
-| output offset before calibration (stretch), same samples | reported | 35.3 mV sigma at vout (about 2.1 mV at the source nodes) |
-| tap input capacitance, tt_27C_1v80 | 40 fF | 36.1 fF |
-| supply current, all supplies, tt_27C_1v80 | 550 uA | 237.7 uA, with the 10 uA reference and without the controller, which runs in d_cosim |
-| drift from -20 to 85 C at 100 mV after a trim at 27 C (stretch) | 0.5 dB | 0.59 dB, unmet |
+| residual offset after calibration over the output for 20 mV, 30 mismatch samples at ss_m20C_1v62 | 1 | worst 0.62 (sample 30), codes 41 to 88 |
+| held residual over the held rise for 20 mV, same samples | 1 | worst 0.78 (sample 9) |
+| output offset before calibration (stretch), same samples | reported | 45.9 mV sigma at vout (about 2.7 mV at the source nodes) |
+| comparator input offset, 30 mismatch samples at ss_m20C_1v62 | 1.5 mV sigma | 0.90 mV sigma |
+| worst DAC carry step, 30 mismatch samples at ss_m20C_1v62 | 0.375 LSB at three sigma | 0.24 LSB |
+| tap input capacitance, tt_27C_1v80 | 40 fF | 35.26 fF (26.5 fF with the core's schematic, which carries no wire loads since the core is drawn) |
+| tap input capacitance of the core alone, tt_27C_1v80 (signoff/gloss_core.toml) | 40 fF | 35.25 fF |
+| supply current, all supplies, tt_27C_1v80 | 550 uA | 413.5 uA (413.4 uA with the core's schematic), with the 10 uA reference and without the controller, which runs in d_cosim |
+| drift from -20 to 85 C at 100 mV after a trim at 27 C (stretch) | 0.5 dB | 0.60 dB, unmet (0.60 dB with the core's schematic) |
 
-The drift bench trims at 27 C by a successive approximation on operating points of the analog top, not with the controller, whose clocked comparator has no operating point. The model, the logic bench, the reset test, the flow, the layout and the planted faults are not built yet and stand in `signoff/pending`, with the open DAC and comparator matching items.
+The residual offset is judged against the rise for 20 mV peak at 0.5 GHz, where the transient is four times cheaper. That rise is about 3% below the rise at 2 GHz (3.62 mV in the offset bench against 3.74 mV in the chain at tt_27C_1v80, extracted core), so the ratio errs high. The drift bench trims at 27 C by a successive approximation on operating points of the analog top, not with the controller, whose clocked comparator has no operating point.
+
+The core (doc/gloss_core_layout.png) is 41,199 um2. Its configuration signoff/gloss_core.toml passes DRC in Magic and KLayout, LVS and its row. Two planted faults are in place: a tail unit typed as the wrong branch in the layout script, which LVS catches, and a missing device in bit 5 of the DAC, which the DAC bench's carry row catches. The model, the logic bench, the reset test, the flow and the other two planted faults are not built yet and stand in `signoff/pending`.
 
 ## Building and signing off
 
 On a new machine with the EDA tools and the SKY130 kit in `$PDK_ROOT`, two commands:
 
 ```
-make signoff      # netlists the schematics, compiles the controller, runs `signoff run signoff/gloss.toml`
+make signoff      # builds the netlists, the controller and the layout, then runs `signoff run` on both configurations
 make test         # the measurement tests (pytest) and the controller bench (Icarus)
 ```
 
-The project needs `signoff`, its sign-off tool, on the PATH. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failing item in `signoff/pending`, which CI prints. `.ci/run` installs pytest, builds everything, runs the tests and each configuration in `signoff/` whole, and prints `signoff/pending`. On a clean clone on an 8-core machine it took 2644 s, and its sign-off ended SIGNOFF OPEN with 11 of 19 rows met and the other 8 (model, logic and flow rows, not built yet) pending. Most of the time goes to the 30 mismatch samples and to the transients at 2 GHz, which need about 30 time points a nanosecond; a 2-core machine will take about four times as long.
+The project needs `signoff`, its sign-off tool, on the PATH. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failing item in `signoff/pending`, which CI prints. `.ci/run` installs pytest, builds everything (the netlists, the controller and the core's layout), runs the tests and each configuration in `signoff/` whole, and prints `signoff/pending`, its wall time and the CPU time of all it started. On a clean clone on an 8-core machine it took 1265 s and 147 CPU-minutes (145.3 user, 1.7 system). signoff/gloss.toml ended SIGNOFF OPEN with 18 of 26 rows met and the other 8 (model, logic and flow rows, not built yet) pending, and signoff/gloss_core.toml ended SIGNOFF PASS. By the times of the run logs, the four chain runs took 78 of those minutes (18 to 20 each, most of it the 7 us of 2 GHz drive, which needs about 30 time points a nanosecond), the four settling runs 27, the 30 offset samples 31 and everything else 11. A 2-core machine should take about 75 minutes.
+
+`make crossings` runs each block's shortest bench once at the corner crossings that the sign-off corners leave out (doc/crossings.md). It is not part of CI.
 
 ## Layout of the project
 
 | Folder | Content |
 |---|---|
-| xschem/ | leaf cells: gloss_core, gloss_opamp, gloss_feedback, gloss_buffer, gloss_dac, gloss_comparator |
+| xschem/ | leaf cells: gloss_core (drawn), gloss_opamp, gloss_feedback, gloss_buffer, gloss_dac, gloss_comparator; generators/ types out the regular ones |
+| layout/ | gloss_core.tcl, the Magic script that draws the core, and the script that renders its picture |
 | spice/ | hand-written levels: gloss_afe (analog top), gloss_logic (controller through d_cosim and sky130_fd_sc_hd buffers), gloss_top |
 | rtl/ | gloss_cal.sv, the offset controller |
 | benches/ | ngspice decks for the sign-off benches and their measurement scripts |
 | python/ | gloss_measure, the measurements that the benches make |
-| tests/ | measurement tests, the controller bench and its cases |
-| signoff/ | gloss.toml, the locked limits, and the pending list |
-| doc/ | the design review table and the design failures |
+| tests/ | measurement tests, the controller bench and its cases, and the planted faults |
+| signoff/ | gloss.toml (the whole circuit), gloss_core.toml (the drawn core alone), the locked limits and the pending list |
+| crossings/ | the corner crossings run once outside CI by `make crossings` |
+| doc/ | the design review table, the design failures, the crossings and the layout picture |
