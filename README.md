@@ -96,7 +96,7 @@ make signoff      # builds the netlists, the controller and the layout, then run
 make test         # the measurement tests (pytest) and the controller bench (Icarus)
 ```
 
-The project needs `signoff`, its sign-off tool, on the PATH. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failing item in `signoff/pending`, which CI prints. `.ci/run` installs pytest, builds everything (the netlists, the controller and the core's layout), runs the tests and each configuration in `signoff/` whole, and prints `signoff/pending`, its wall time and the CPU time of all it started. On a clean clone on an 8-core machine it took 1265 s and 147 CPU-minutes (145.3 user, 1.7 system). signoff/gloss.toml ended SIGNOFF OPEN with 18 of 26 rows met and the other 8 (model, logic and flow rows, not built yet) pending, and signoff/gloss_core.toml ended SIGNOFF PASS. By the times of the run logs, the four chain runs took 78 of those minutes (18 to 20 each, most of it the 7 us of 2 GHz drive, which needs about 30 time points a nanosecond), the four settling runs 27, the 30 offset samples 31 and everything else 11. A 2-core machine should take about 75 minutes.
+The project needs `signoff`, its sign-off tool, on the PATH. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failing item in `signoff/pending`, which CI prints. `.ci/run` installs pytest, builds everything (the netlists, the controller and the core's layout), runs the tests and each configuration in `signoff/` whole, and prints `signoff/pending`, its wall time and the CPU time of all it started. On a clean clone on an 8-core machine it took 1160 s and 134 CPU-minutes (132.4 user, 1.6 system). signoff/gloss.toml ended SIGNOFF OPEN with 18 of 26 rows met and the other 8 (model, logic and flow rows, not built yet) pending, and signoff/gloss_core.toml ended SIGNOFF PASS. By the times of the run logs, the four chain runs took 70 of those minutes (17 to 19 each, most of it the 7 us of 2 GHz drive, which needs about 30 time points a nanosecond), the four settling runs 25, the 30 offset samples 28 and everything else 10. A 2-core machine should take about 70 minutes.
 
 `make crossings` runs each block's shortest bench once at the corner crossings that the sign-off corners leave out (doc/crossings.md). It is not part of CI.
 

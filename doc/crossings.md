@@ -41,4 +41,4 @@ The chain bench takes its drive frequency from the parameter f_rf, and was run a
 | calibrated zero over the output for 20 mV | 1 | 0.34 | 0.33 | 0.33 |
 | held zero over the held rise for 20 mV | 1 | 0.50 | 0.49 | 0.47 |
 
-The output barely moves across the band because the kit's BSIM4 transport current is quasi-static, so a transient cannot show a loss above the rectifier's ft. The rectifier's ft (2.7 to 3.4 GHz over the corners and crossings, loop bench) is the design's margin against that loss. Each run is one ngspice thread. The 3 GHz run ran for 26 minutes, against 19 for the 2 GHz run in CI and 5 for the 0.5 GHz run.
+The output barely moves across the band because the kit's BSIM4 transport current is quasi-static, so a transient cannot show a loss above the rectifier's ft. The rectifier's ft (2.7 to 3.4 GHz over the corners and crossings, loop bench) is the design's margin against that loss. Each run is one ngspice thread. The 3 GHz run ran for 26 minutes, against 17 for the 2 GHz run in CI and 5 for the 0.5 GHz run.
