@@ -64,7 +64,7 @@ The first whole-circuit transient from a supply ramp left every bias at zero: vb
 
 ## Rectifier slower than its signal
 
-The detector devices of the first cut (W 2.5 / L 1.8 um at 7.5 uA) had an ft of 0.44 GHz at tt_27C_1v80, below the 0.5 to 3 GHz band. No transient showed the loss, because the kit's BSIM4 transport current is quasi-static. The devices are now W 6.4 / L 0.7 um at 50 uA, with the same gate area and overdrive, and the loop bench prints an ft of 3.03, 3.27, 2.72 and 3.37 GHz at tt_27C_1v80, ss_m20C_1v62, ss_85C_1v62 and ff_m20C_1v98. The tails grew to 200 um at 100 uA, and the supply current in an operating point rose to 526 uA at ff_m20C_1v98 against the 550 uA limit, so the op-amp output stage was halved to 40 uA and the VG diode feed to about 32 uA.
+The detector devices of the first cut (W 2.5 / L 1.8 um at 7.5 uA) had an ft of 0.44 GHz at tt_27C_1v80, below the 0.5 to 3 GHz band. No transient showed the loss, because the kit's BSIM4 transport current is quasi-static. The devices are now W 6.4 / L 0.7 um at 50 uA, with the same gate area and overdrive, and the loop bench prints an ft of 3.04, 3.28, 2.72 and 3.39 GHz at tt_27C_1v80, ss_m20C_1v62, ss_85C_1v62 and ff_m20C_1v98 (extracted core). The tails grew to 200 um at 100 uA. To hold the supply current, the op-amp output stage was halved to 40 uA and the VG diode feed to about 32 uA. A scratch operating point then drew 463 uA at tt_27C_1v80 and 526 uA at ff_m20C_1v98, a 20 uA reference mirror included, against the 550 uA limit, and the supply bench gives 413 uA at tt_27C_1v80.
 
 ## ADC kick held in the output
 
