@@ -2,7 +2,7 @@
 
 GLOSS is an embedded RF amplitude detector in SKY130 for the laser-driver output of a 2.5 Gb/s optical transmitter. It turns the swing at the driver's tap (0.5 to 3 GHz) into a DC voltage proportional to its mean square, so that BIST and power control can read the launch amplitude without a probe. It runs from 1.62 to 1.98 V on nfet_01v8 and pfet_01v8, from -20 to 85 C.
 
-The detector is a type III Meyer MOS detector in saturation (S. Rami, "RF/Microwave/Millimeter Wave Embedded Detectors", doctoral dissertation, University of Florida, 2010, chapter 4, "Type III Detector in the Saturation Region"). The tap drives the gate of one nfet source follower (W 6.4 / L 0.7 um at 50 uA, an ft near 3 GHz) through a MIM coupling capacitor. Its source node shares a 5 pF hold capacitor and a 100 uA tail with one DC-only device of the same size, so the tap sees one gate. An identical replica gives the no-signal level. A difference amplifier of gain 20 amplifies vrect - vrep, with its feedback network referred to vrep. Two matched followers drive the outputs, one from the amplifier and one from the replica, so that an ADC load kicks both alike. A seven-bit current DAC, set by a successive-approximation controller and a StrongARM comparator, trims the replica so that vout equals vrep_out with no RF.
+The detector is a type III Meyer MOS detector in saturation (S. Rami, "RF/Microwave/Millimeter Wave Embedded Detectors", doctoral dissertation, University of Florida, 2010, chapter 4, "Type III Detector in the Saturation Region"). The tap drives the gate of one nfet source follower (W 6.4 / L 0.7 um at 50 uA, an ft of 2.7 to 3.4 GHz over the corners in the loop bench with the extracted core) through a MIM coupling capacitor. Its source node shares a 5 pF hold capacitor and a 100 uA tail with one DC-only device of the same size, so the tap sees one gate. An identical replica gives the no-signal level. A difference amplifier of gain 20 amplifies vrect - vrep, with its feedback network referred to vrep. Two matched followers drive the outputs, one from the amplifier and one from the replica, so that an ADC load kicks both alike. A seven-bit current DAC, set by a successive-approximation controller and a StrongARM comparator, trims the replica so that vout equals vrep_out with no RF.
 
 ```
  rf_tap --Cc--+--Rg--VGD--Rt--VG--Rt--VGR--Rg--+--Cc-- vss

@@ -85,3 +85,11 @@ Magic's device generators place a device by the centre line of its guard ring an
 ## Extracted core slowed every transient
 
 Magic extracts each finger as a device of its own, so the first drawn core (tails of twenty 10 um fingers) had 120 transistors against 34 in the schematic. One offset run at tt_27C_1v80 took 65 s of CPU time against 45 s with the schematic core, which put CI over its time budget. The interdigitated units are now single 20 um fingers, and the extracted core has 68 transistors. The narrower cascode row then put a vbc drain pad 0.44 um from a vbc gate riser, which met1.2 counts as a violation whatever the nets, so the script joins pads of one net that fall closer than 0.52 um on a track.
+
+## Held readings measured at the end of the transient
+
+The first version of the per-input held readings in the chain and offset benches measured the last level at 29.15 us, the stop time of the offset transient. The sum 28.15e-6 + 1e-6 landed a rounding step past it, the measure found nothing and kept the value of the level before, and signoff voided the run. The readings are now taken at x.14 us, 40 ns after each window closes and before the stop time.
+
+## Scratch transient of the front end that stopped at its first step
+
+A scratch transient of the analog front end alone, at a fixed code with the feedback reference moved to vrep, stopped with "Timestep too small" 3 ps after the start, at a DAC node, because its operating point at zero supply did not settle. Starting it from the initial conditions (uic), as the supplies ramp from zero anyway, ran it. The sign-off benches, which include the controller and start from the same ramp, did not meet it.
