@@ -17,11 +17,10 @@ build/xschem/%.spice: xschem/%.sch
 		-o $(abspath $(@D)) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
 
-# the dac, comparator and amplifier schematics are typed out by scripts and committed
+# the dac and the feedback string are regular arrays, typed out by scripts and committed
 schematics:
 	$(PYTHON) xschem/generators/gloss_dac.py
-	$(PYTHON) xschem/generators/gloss_comparator.py
-	$(PYTHON) xschem/generators/gloss_amplifiers.py
+	$(PYTHON) xschem/generators/gloss_feedback.py
 
 # the core's layout, drawn by the kit's device generators in magic
 # magic exits 0 after a script error, so the gds is removed first and checked after
@@ -45,12 +44,10 @@ build/rtl/gloss_cal.vvp: rtl/gloss_cal.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
 
-controller-test: build/controller/gloss_cal_tb.vvp
-	vvp -n $< +cases=tests/cases/controller_nulls.txt
-
-build/controller/gloss_cal_tb.vvp: rtl/gloss_cal.sv tests/controller/gloss_plant.sv tests/controller/gloss_cal_tb.sv
-	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $^
+# the controller around the model, and its reset test, as signoff runs them
+controller-test:
+	SIGNOFF_DIR=build/logic $(PYTHON) benches/logic.py logic
+	SIGNOFF_DIR=build/logic $(PYTHON) benches/logic.py reset
 
 test: all controller-test
 	$(PYTHON) -m pytest -q tests
@@ -67,3 +64,22 @@ CROSSINGS := ss_m20C_1v62,ff_85C_1v62,ff_m20C_1v98_rc_high,ss_85C_1v62_rc_low
 crossings: all
 	signoff sim crossings/gloss_crossings.toml tap loop dac comparator supply --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/blocks
 	signoff sim crossings/gloss_crossings.toml chain --corner tt_27C_1v80 --at f_rf=0.5e9,3e9 -j $(JOBS) --out build/crossings/band
+
+.PHONY: flow
+
+# the whole flow and its timing, into build/flow
+flow:
+	env -u SIGNOFF_DIR $(PYTHON) flow/gloss_flow.py
+
+# datasheet curves from a sign-off run and the band crossings; matplotlib is not on these
+# machines, so it goes into a venv of its own here and never into ci
+PLOT_VENV := build/plot-venv
+SIGNOFF_OUT ?= build/signoff/gloss
+BAND_OUT ?= build/crossings/band
+
+.PHONY: plots
+
+plots:
+	test -x $(PLOT_VENV)/bin/python || $(PYTHON) -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/python -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PLOT_VENV)/bin/python python/gloss_plots.py $(SIGNOFF_OUT) $(BAND_OUT) doc

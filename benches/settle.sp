@@ -50,5 +50,18 @@ echo "rise_at = $&rise_at"
 echo "rise_final = $&rise_final"
 echo "fall_at = $&fall_at"
 echo "fall_final = $&fall_final"
+
+* vout - vrep_out from 0.1 us before each step to 1.4 us after it, for the datasheet's curve;
+* the adc kicks at each window show in it
+let out = v(vout) - v(vrep_out)
+foreach step_us 30.598 34.598
+  let index = -5
+  repeat 76
+    let at_time = $step_us * 1e-6 + index * 20e-9
+    meas tran curve_point find out at=$&at_time
+    echo "curve $step_us $&index $&curve_point"
+    let index = index + 1
+  end
+end
 .endc
 .end

@@ -465,6 +465,13 @@ foreach net $ports {
     incr index
 }
 
+# gate nets named for probing, with no port
+foreach {net x0 x1} [list gate_d [expr {$cc_d_x0 + 14.8}] $rf_d_x gate_r $rf_r_x [expr {$cc_r_x0 + 0.3}]] {
+    set x [expr {($x0 + $x1) / 2.0}]
+    box values [expr {$x - 0.2}] [expr {$tab_y - 0.2}] [expr {$x + 0.2}] [expr {$tab_y + 0.2}]
+    label $net FreeSans 0.5 0 0 0 c metal3
+}
+
 select top cell
 writeall force
 gds write gloss_core.gds

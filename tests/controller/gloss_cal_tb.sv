@@ -4,18 +4,26 @@ module gloss_cal_tb;
 
     localparam real CLOCK_NS = 100.0;
     localparam real TAU_NS = 300.0;
-    localparam int TIMEOUT_CYCLES = 2000;
+    localparam real DECIDE_NS = 25.0;
+    localparam int SETTLE_CYCLES = 50;
+    localparam int DONE_CYCLES = 1000;
+    localparam int CYCLE_LIMIT = 40000;
+    localparam int RECORDS = 64;
 
-    // cal edge through the synchroniser, then two searches of seven trials and a strobe each
-    function automatic int expected_cycles();
+    // decision waits and calibration length from the low-pass
+    function automatic int wait_cycles(input int index);
+        return int'($ceil((index + 3) * $ln(2.0) * TAU_NS / CLOCK_NS)) + 1;
+    endfunction
+
+    // synchroniser and start, then fourteen trials of a wait and a strobe cycle each
+    function automatic int calibration_cycles();
         int total = 3;
-        for (int k = 0; k < 7; k++)
-            total += 2 * (int'($ceil((k + 3) * $ln(2.0) * TAU_NS / CLOCK_NS)) + 2);
+        for (int index = 0; index < 7; index++) total += 2 * (wait_cycles(index) + 1);
         return total;
     endfunction
 
     logic       clk = 1'b0;
-    logic       rst_n;
+    logic       rst_n = 1'b1;
     logic       cal = 1'b0;
     logic       cmp;
     logic [6:0] code;
@@ -23,177 +31,361 @@ module gloss_cal_tb;
     logic       swap;
     logic       strobe;
     logic       cal_done;
+    real        vout;
+    real        vrep_out;
 
     gloss_cal dut (
         .clk(clk), .rst_n(rst_n), .cal(cal), .cmp(cmp),
         .code(code), .half(half), .swap(swap), .strobe(strobe), .cal_done(cal_done)
     );
 
-    gloss_plant plant (
-        .code(code), .half(half), .swap(swap), .strobe(strobe), .cmp(cmp)
+    gloss_afe_model #(.TAU_CMP_NS(TAU_NS), .DECIDE_NS(DECIDE_NS)) plant (
+        .amplitude(0.0), .frequency(2.0e9),
+        .code(code), .half(half), .swap(swap), .strobe(strobe),
+        .vout(vout), .vrep_out(vrep_out), .cmp(cmp)
     );
 
     always #(CLOCK_NS / 2) clk = ~clk;
 
-    int cycle = 0;
-    always @(posedge clk) cycle++;
+    // watchdog
+    initial begin
+        repeat (CYCLE_LIMIT) @(posedge clk);
+        $fatal(1, "timeout: the bench did not finish within %0d clock cycles", CYCLE_LIMIT);
+    end
 
-    // unknown outputs once reset has been asserted
-    // Icarus 13 returns 1 from $isunknown on a concatenation, so the x test is a reduction.
-    bit armed = 1'b0;
-    int unknown_events = 0;
+    // trials seen at the pins, the last RECORDS of them, one at each edge that reads cmp
+    int         edges = 0;
+    int         strobes = 0;
+    int         read_edge [RECORDS];
+    logic [6:0] trial_code [RECORDS];
+    logic       trial_half [RECORDS];
+    logic       trial_swap [RECORDS];
+    logic       trial_cmp [RECORDS];
 
-    always @(code or half or swap or strobe or cal_done or posedge clk) begin
-        if (armed && (^{code, half, swap, strobe, cal_done}) === 1'bx) begin
-            if (unknown_events == 0)
-                $display("unknown output at %0d ns: code=%b half=%b swap=%b strobe=%b cal_done=%b",
-                         $time, code, half, swap, strobe, cal_done);
-            unknown_events++;
+    always @(posedge clk) begin
+        edges++;
+        if (strobe === 1'b1) begin
+            read_edge[strobes % RECORDS] = edges;
+            trial_code[strobes % RECORDS] = code;
+            trial_half[strobes % RECORDS] = half;
+            trial_swap[strobes % RECORDS] = swap;
+            trial_cmp[strobes % RECORDS] = cmp;
+            strobes++;
         end
     end
 
-    // search codes seen at the pins
-    // During a trial every bit below the trial bit is still zero, so the trial bit is the
-    // lowest set bit of the code and the bit-0 decision closes a search.
-    logic [6:0] search_code [2];
+    // unknown outputs from the first reset on
+    bit armed = 1'b0;
+    int unknown_events = 0;
 
-    always @(posedge clk) begin
-        if (strobe && code[0]) search_code[swap] <= (cmp == swap) ? code : code - 7'd1;
-    end
+    always @(code or half or swap or strobe or cal_done or posedge clk)
+        if (armed && (^{code, half, swap, strobe, cal_done}) === 1'bx) unknown_events++;
 
-    int passed = 0;
-    int failed = 0;
-
-    task automatic judge(input string name, input bit ok, input string detail);
-        if (ok) passed++;
-        else failed++;
-        $display("%-10s %s %s", name, detail, ok ? "pass" : "FAIL");
+    // plant mismatch in LSB of the trim
+    task automatic set_plant(input real null_lsb, input real offset_lsb);
+        plant.offset = (64.0 - null_lsb) * plant.TRIM_STEP;
+        plant.cmp_offset = offset_lsb * plant.GAIN * plant.TRIM_STEP;
     endtask
 
-    // Raise cal 30 ns after an edge and hold it until cal_done falls. The latency is the number
-    // of clock edges until the search starts (half high, cal_done low).
-    task automatic raise_cal(output int latency, output int start_cycle);
+    // search of an ideal comparator
+    // A trial is kept while vout is below vrep_out, and with the inputs swapped while the
+    // comparator reads the opposite, so the offset enters each search with its own sign.
+    function automatic logic [6:0] ideal_search(input real null_lsb, input real offset_lsb,
+                                                input bit swapped);
+        logic [6:0] result;
+        logic [6:0] trial;
+        real level;
+        result = '0;
+        for (int index = 6; index >= 0; index--) begin
+            trial = result | (7'd1 << index);
+            level = real'(trial) - 0.5 - null_lsb;
+            if (swapped ? (offset_lsb - level > 0.0) : !(level + offset_lsb > 0.0)) result = trial;
+        end
+        return result;
+    endfunction
+
+    function automatic bit at_reset_values();
+        return code === 7'd64 && half === 1'b0 && swap === 1'b0 && strobe === 1'b0
+               && cal_done === 1'b0;
+    endfunction
+
+    int    cases = 0;
+    int    failures = 0;
+    int    measured_cycles = -1;
+    string reasons;
+
+    function automatic void require(input bit ok, input string reason);
+        if (!ok) reasons = {reasons, " ", reason};
+    endfunction
+
+    // Raise cal 30 ns after an edge and count the edges until cal_done is low and the search
+    // has started. A restart finds both already so, and its latency is not judged.
+    task automatic raise_cal(output int rise_edge, output int latency);
         @(posedge clk);
         #30 cal = 1'b1;
-        start_cycle = cycle;
+        rise_edge = edges;
         latency = 0;
         do begin
             @(posedge clk);
             #1 latency++;
-        end while (!(half && !cal_done) && latency < 10);
-        cal = 1'b0;
+        end while (!(half === 1'b1 && cal_done === 1'b0) && latency < 10);
     endtask
 
-    task automatic wait_done(input int start_cycle, output int cycles);
-        while (!cal_done && cycle - start_cycle < TIMEOUT_CYCLES) begin
+    task automatic wait_done(input int rise_edge, output int cycles);
+        while (cal_done !== 1'b1 && edges - rise_edge < DONE_CYCLES) begin
             @(posedge clk);
             #1;
         end
-        cycles = cycle - start_cycle;
+        cycles = edges - rise_edge;
     endtask
 
-    function automatic string result_text(input real null_lsb, input real offset_lsb,
-                                          input real residual, input real limit);
-        return $sformatf("null=%7.2f offset=%+5.2f c1=%3d c2=%3d code=%3d residual=%+6.2f limit=%4.2f",
-                         null_lsb, offset_lsb, search_code[0], search_code[1], code, residual, limit);
-    endfunction
+    // judge the last two searches recorded, the applied code and the length
+    task automatic judge(input string name, input real null_lsb, input real offset_lsb,
+                         input int cycles, input int latency, input int last, input int events);
+        logic [6:0] found [2];
+        logic [6:0] expected;
+        logic [6:0] decided;
+        logic       keep;
+        int         base;
+        int         slot;
+        int         search;
+        int         index;
+        int         trial_faults;
+        real        residual;
+        real        limit;
+        bit         pinned;
 
-    // full calibration with the plant at null_lsb, judged on the applied code and its length
-    task automatic calibrate(input string name, input real null_lsb, input real offset_lsb,
-                             input int expect_cycles, output int cycles);
-        int latency;
-        int start_cycle;
-        real residual;
-        real limit;
-        bit ok;
+        found[0] = 'x;
+        found[1] = 'x;
+        decided = 'x;
+        base = last - 14;
+        require(cal_done === 1'b1, "cal_done did not rise");
+        require(base >= 0, $sformatf("%0d strobes", last));
 
-        plant.null_lsb = null_lsb;
-        plant.offset_lsb = offset_lsb;
-        search_code[0] = 'x;
-        search_code[1] = 'x;
-        raise_cal(latency, start_cycle);
-        wait_done(start_cycle, cycles);
+        if (base >= 0) begin
+            trial_faults = 0;
+            for (int trial = 0; trial < 14; trial++) begin
+                search = trial / 7;
+                index = 6 - trial % 7;
+                slot = (base + trial) % RECORDS;
+                expected = (index == 6) ? 7'd64 : decided | (7'd1 << index);
+                if (trial_code[slot] !== expected || trial_half[slot] !== 1'b1
+                    || trial_swap[slot] !== search[0] || trial_cmp[slot] === 1'bx
+                    || (trial > 0 && read_edge[slot] - read_edge[(slot + RECORDS - 1) % RECORDS] - 1
+                                     != wait_cycles(index))) begin
+                    if (trial_faults == 0)
+                        require(1'b0, $sformatf("trial %0d code %0d half %b swap %b cmp %b", trial,
+                                                trial_code[slot], trial_half[slot], trial_swap[slot],
+                                                trial_cmp[slot]));
+                    trial_faults++;
+                end
+                keep = trial_cmp[slot] === search[0];
+                decided = keep ? trial_code[slot] : trial_code[slot] & ~(7'd1 << index);
+                if (index == 0) found[search] = decided;
+            end
+        end
+
+        expected = ideal_search(null_lsb, offset_lsb, 1'b0);
+        require(found[0] === expected, $sformatf("c1 expected %0d", expected));
+        expected = ideal_search(null_lsb, offset_lsb, 1'b1);
+        require(found[1] === expected, $sformatf("c2 expected %0d", expected));
+        expected = 7'(({1'b0, found[0]} + {1'b0, found[1]} + 8'd1) >> 1);
+        require(code === expected, $sformatf("mean of c1 and c2 is %0d", expected));
 
         residual = real'(code) - null_lsb;
         limit = (offset_lsb == 0.0) ? 0.5 : 1.0;
-        ok = cal_done && latency <= 3 && (^{search_code[0], search_code[1]}) !== 1'bx
-             && code == 7'(({1'b0, search_code[0]} + {1'b0, search_code[1]} + 8'd1) >> 1)
-             && residual <= limit && residual >= -limit
-             && cycles == expect_cycles;
-        judge(name, ok, $sformatf("%s start=%0d cycles=%0d", result_text(null_lsb, offset_lsb, residual, limit),
-                                  latency, cycles));
+        pinned = null_lsb < 0.0 || null_lsb > 127.0;
+        if (pinned) require(code === (null_lsb < 0.0 ? 7'd0 : 7'd127), "code not pinned");
+        else require(residual <= limit && residual >= -limit, $sformatf("residual over %.1f", limit));
+
+        require(cycles == calibration_cycles(), $sformatf("length expected %0d", calibration_cycles()));
+        require(latency <= 3, "cal_done fell late");
+        require(half === 1'b0 && swap === 1'b0 && strobe === 1'b0, "search signals left on");
+        require(unknown_events == events, "unknown output");
+
+        cases++;
+        if (reasons != "") failures++;
+        if (measured_cycles < 0) measured_cycles = cycles;
+        $display("%s %-22s null %7.2f offset %+5.2f c1 %3d c2 %3d code %3d residual %+6.2f cycles %0d%s",
+                 reasons == "" ? "pass" : "FAIL", name, null_lsb, offset_lsb, found[0], found[1],
+                 code, residual, cycles, reasons);
+        reasons = "";
     endtask
 
-    int fd;
-    int full_cycles = expected_cycles();
-    int measured_cycles;
-    real null_lsb;
-    real offset_lsb;
+    // one calibration, the plant settled first
+    task automatic calibrate(input string name, input real null_lsb, input real offset_lsb);
+        int rise_edge;
+        int latency;
+        int cycles;
+        int events;
+
+        events = unknown_events;
+        set_plant(null_lsb, offset_lsb);
+        repeat (SETTLE_CYCLES) @(posedge clk);
+        raise_cal(rise_edge, latency);
+        cal = 1'b0;
+        wait_done(rise_edge, cycles);
+        judge(name, null_lsb, offset_lsb, cycles, latency, strobes, events);
+    endtask
+
+    // cal held high past cal_done, which must start nothing
+    task automatic calibrate_held(input string name, input real null_lsb, input real offset_lsb);
+        int rise_edge;
+        int latency;
+        int cycles;
+        int events;
+        int last;
+        logic [6:0] applied;
+        bit quiet;
+
+        events = unknown_events;
+        set_plant(null_lsb, offset_lsb);
+        repeat (SETTLE_CYCLES) @(posedge clk);
+        raise_cal(rise_edge, latency);
+        wait_done(rise_edge, cycles);
+        last = strobes;
+        applied = code;
+        quiet = 1'b1;
+        for (int cycle = 0; cycle < 40; cycle++) begin
+            if (cycle == 30) cal = 1'b0;
+            @(posedge clk);
+            #1 quiet &= code === applied && cal_done === 1'b1 && half === 1'b0 && strobe === 1'b0;
+        end
+        require(quiet && strobes == last, "cal held high started a search");
+        judge(name, null_lsb, offset_lsb, cycles, latency, last, events);
+    endtask
+
+    // cal raised again during a search, the null moved to null_lsb just before
+    // cal_done is already low, so cal is held for the three edges the handshake allows.
+    task automatic calibrate_restarted(input string name, input real first_null, input real null_lsb,
+                                       input real offset_lsb, input int move_cycle, input bit second);
+        int rise_edge;
+        int latency;
+        int cycles;
+        int events;
+
+        events = unknown_events;
+        set_plant(first_null, offset_lsb);
+        repeat (SETTLE_CYCLES) @(posedge clk);
+        raise_cal(rise_edge, latency);
+        cal = 1'b0;
+        while (edges - rise_edge < move_cycle) @(posedge clk);
+        set_plant(null_lsb, offset_lsb);
+        repeat (SETTLE_CYCLES) @(posedge clk);
+        #1 require(half === 1'b1 && swap === second && cal_done === 1'b0,
+                   $sformatf("not in search %0d at the restart", second + 1));
+        raise_cal(rise_edge, latency);
+        repeat (2) @(posedge clk);
+        #1 cal = 1'b0;
+        wait_done(rise_edge, cycles);
+        judge(name, null_lsb, offset_lsb, cycles, 0, strobes, events);
+    endtask
+
+    // rst_n asserted during a search, then a calibration
+    task automatic calibrate_after_reset(input string name, input real null_lsb, input real offset_lsb,
+                                         input int reset_cycle, input bit second);
+        int rise_edge;
+        int latency;
+        int cycles;
+        int events;
+        int last;
+        bit cleared;
+
+        events = unknown_events;
+        set_plant(null_lsb, offset_lsb);
+        repeat (SETTLE_CYCLES) @(posedge clk);
+        raise_cal(rise_edge, latency);
+        cal = 1'b0;
+        while (edges - rise_edge < reset_cycle || (second && strobe !== 1'b1)) begin
+            @(posedge clk);
+            #1;
+        end
+        require(half === 1'b1 && swap === second && (!second || strobe === 1'b1),
+                   $sformatf("not in search %0d at the reset", second + 1));
+
+        #29 rst_n = 1'b0;
+        #1 cleared = at_reset_values();
+        repeat (4) begin
+            @(posedge clk);
+            #1 cleared &= at_reset_values();
+        end
+        #29 rst_n = 1'b1;
+        last = strobes;
+        repeat (30) begin
+            @(posedge clk);
+            #1 cleared &= at_reset_values();
+        end
+        require(cleared && strobes == last, "outputs left their reset values");
+
+        raise_cal(rise_edge, latency);
+        cal = 1'b0;
+        wait_done(rise_edge, cycles);
+        judge(name, null_lsb, offset_lsb, cycles, latency, strobes, events);
+    endtask
+
     string cases_path;
+    string line;
+    string name;
+    real   null_lsb;
+    real   offset_lsb;
+    int    fd;
+    int    fields;
+    int    rows;
+    bit    cleared;
 
     initial begin
-        int cycles;
-        int count;
-        int latency;
-        int start_cycle;
-        bit ok;
-
-        if (!$value$plusargs("cases=%s", cases_path)) cases_path = "tests/cases/controller_nulls.txt";
+        if (!$value$plusargs("cases=%s", cases_path)) cases_path = "tests/cases/logic_nulls.txt";
         fd = $fopen(cases_path, "r");
         if (fd == 0) $fatal(1, "cannot open %s", cases_path);
+        reasons = "";
 
-        // reset from power-up
-        rst_n = 1'b0;
+        // power-up reset, then a first calibration
+        #20 rst_n = 1'b0;
         #1 armed = 1'b1;
-        repeat (5) @(posedge clk);
-        #30 rst_n = 1'b1;
-        repeat (5) @(posedge clk);
-        #1 judge("reset", code == 7'd64 && !half && !swap && !strobe && !cal_done,
-                 $sformatf("code=%0d half=%b swap=%b strobe=%b cal_done=%b", code, half, swap, strobe, cal_done));
+        cleared = at_reset_values();
+        repeat (5) begin
+            @(posedge clk);
+            #1 cleared &= at_reset_values();
+        end
+        #29 rst_n = 1'b1;
+        repeat (20) begin
+            @(posedge clk);
+            #1 cleared &= at_reset_values();
+        end
+        require(cleared && strobes == 0, "outputs left their reset values");
+        calibrate("power_up", 37.98, 0.0);
 
-        // null and offset table, each calibration started while cal_done is high
-        count = 0;
-        while ($fscanf(fd, "%f %f\n", null_lsb, offset_lsb) == 2) begin
-            count++;
-            calibrate($sformatf("table%0d", count), null_lsb, offset_lsb, full_cycles, cycles);
-            if (count == 1) measured_cycles = cycles;
+        // nulls and comparator offsets, each calibration started from the last one's code
+        rows = 0;
+        while ($fgets(line, fd)) begin
+            fields = $sscanf(line, "%s %f %f", name, null_lsb, offset_lsb);
+            if (fields <= 0 || name.substr(0, 0) == "#") continue;
+            if (fields != 3) $fatal(1, "%s: unreadable line: %s", cases_path, line);
+            rows++;
+            calibrate(name, null_lsb, offset_lsb);
         end
         $fclose(fd);
+        if (rows == 0) $fatal(1, "%s: no cases", cases_path);
 
-        // second calibration after a first, the null having moved
-        calibrate("recal_a", 20.02, 0.0, full_cycles, cycles);
-        calibrate("recal_b", 33.98, 0.3, full_cycles, cycles);
+        // second calibration, the null moved
+        calibrate("recal_first", 20.02, 0.0);
+        calibrate("recal_second", 33.98, 0.3);
 
-        // restart in the first search, then in the second
-        for (int i = 0; i < 2; i++) begin
-            plant.null_lsb = 90.98;
-            plant.offset_lsb = 0.0;
-            raise_cal(latency, start_cycle);
-            repeat (i == 0 ? 100 : 300) @(posedge clk);
-            calibrate($sformatf("restart%0d", i + 1), 41.02 + 10.0 * i, -0.3, full_cycles, cycles);
-        end
+        // handshake
+        calibrate_held("cal_held_high", 70.98, 0.0);
+        calibrate_held("cal_held_high_offset", 12.02, -0.7);
 
-        // reset in the second search, which clears the outputs at once and holds them until cal
-        begin
-            plant.null_lsb = 75.02;
-            raise_cal(latency, start_cycle);
-            repeat (250) @(posedge clk);
-            #30 rst_n = 1'b0;
-            #1 ok = code == 7'd64 && !half && !swap && !strobe && !cal_done;
-            repeat (3) @(posedge clk);
-            #30 rst_n = 1'b1;
-            repeat (30) @(posedge clk);
-            #1 ok &= code == 7'd64 && !half && !swap && !strobe && !cal_done;
-            judge("reset_mid", ok, $sformatf("code=%0d half=%b swap=%b strobe=%b cal_done=%b",
-                                              code, half, swap, strobe, cal_done));
-            calibrate("after_reset", 75.02, 0.0, full_cycles, cycles);
-        end
+        // restarts
+        calibrate_restarted("restart_first_search", 20.02, 90.98, 0.0, 20, 1'b0);
+        calibrate_restarted("restart_second_search", 90.98, 41.02, -0.3, 110, 1'b1);
 
-        judge("unknown", unknown_events == 0, $sformatf("unknown output events=%0d", unknown_events));
+        // resets
+        calibrate_after_reset("reset_first_search", 75.02, 0.0, 60, 1'b0);
+        calibrate_after_reset("reset_second_strobe", 25.98, 0.7, 150, 1'b1);
 
+        $display("cases = %0d", cases);
         $display("calibration_cycles = %0d", measured_cycles);
-        $display("calibration_us = %.1f", measured_cycles * CLOCK_NS / 1000.0);
-        $display("%0d passed, %0d failed", passed, failed);
+        $display("failures = %0d", failures);
         $finish(0);
     end
 

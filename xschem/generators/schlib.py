@@ -3,13 +3,10 @@
 PINS = {
     'nfet': {'D': (20, -30), 'G': (-20, 0), 'S': (20, 30), 'B': (20, 0)},
     'pfet': {'S': (20, -30), 'G': (-20, 0), 'D': (20, 30), 'B': (20, 0)},
-    'res': {'P': (0, -30), 'M': (0, 30), 'B': (-20, 0)},
-    'cap': {'c0': (0, -30), 'c1': (0, 30)},
 }
 SYM = {
     'nfet': 'sky130_fd_pr/nfet_01v8.sym',
     'pfet': 'sky130_fd_pr/pfet_01v8.sym',
-    'cap': 'sky130_fd_pr/cap_mim_m3_1.sym',
 }
 
 
@@ -53,21 +50,6 @@ class Sch:
         nets = {'D': d, 'G': g, 'S': s, 'B': b}
         for pin, (dx, dy) in PINS[kind].items():
             self.label(x + dx, y + dy, nets[pin], dx > 0)
-
-    def res(self, name, x, y, p, m, b, l, width='0p35'):
-        self.names.add(name)
-        self.lines.append('C {sky130_fd_pr/res_high_po_%s.sym} %d %d 0 0 {name=%s L=%s model=res_high_po_%s spiceprefix=X mult=1}'
-                          % (width, x, y, name, fmt(l), width))
-        for pin, net in (('P', p), ('M', m), ('B', b)):
-            dx, dy = PINS['res'][pin]
-            self.label(x + dx, y + dy, net, dx > 0 or pin != 'B')
-
-    def cap(self, name, x, y, top, bottom, w, l):
-        self.names.add(name)
-        self.lines.append('C {%s} %d %d 0 0 {name=%s model=cap_mim_m3_1 W=%s L=%s MF=1 spiceprefix=X}'
-                          % (SYM['cap'], x, y, name, fmt(w), fmt(l)))
-        self.label(x, y - 30, top, True)
-        self.label(x, y + 30, bottom, True)
 
     def write(self, path):
         open(path, 'w').write('\n'.join(self.lines) + '\n')

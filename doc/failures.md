@@ -93,3 +93,29 @@ The first version of the per-input held readings in the chain and offset benches
 ## Scratch transient of the front end that stopped at its first step
 
 A scratch transient of the analog front end alone, at a fixed code with the feedback reference moved to vrep, stopped with "Timestep too small" 3 ps after the start, at a DAC node, because its operating point at zero supply did not settle. Starting it from the initial conditions (uic), as the supplies ramp from zero anyway, ran it. The sign-off benches, which include the controller and start from the same ramp, did not meet it.
+
+## Model blocks that never ran at time zero
+
+The first model wrote its law and trim as `always @*` blocks of real variables. Icarus does not run such a block until one of its inputs changes, and inputs set in their declarations change before it waits, so the model's output stayed at zero for a fixed input. The equations are now continuous assignments, which Icarus and Verilator both evaluate at time zero, and a test of the model bench runs the model in both and compares it with the law typed out in Python.
+
+## Model comparison read before it had settled
+
+The model bench first required the transistors' output at 100 mV peak to move by less than 50 uV between its last two windows (0.7 to 0.95 us and 0.95 to 1.2 us). With an output time constant of 144 ns at tt_27C_1v80 it still moved by 0.18 mV, about 0.008 dB, and the bench refused the run. The guard is now relative (0.02 dB between the windows), which bounds what is left to about 0.002 dB. The model is averaged over the same window from the same start, so both carry the same small tail.
+
+## Controller bench that checked an idle controller
+
+The first reset test dropped cal as soon as cal_done read low. After a reset cal_done is low already, so cal fell before the synchroniser sampled it, and the calibration phases checked an idle controller and passed. cal now falls once half rises, and each phase stops the simulation unless it saw 14 strobes and cal_done. In the same bench, rst_n declared low from time zero gave Icarus no falling edge, so the outputs stayed unknown; it now starts high and falls at 20 ns. The logic bench first kept its strobe records in a fixed array of 64, so every case after the fourth read unknown search codes; it now keeps the last 14 strobes. Its reset-during-strobe case read strobe in the clock edge's active region and missed it; it samples 1 ns after the edge.
+
+## Drawn comparator with its devices in a new order
+
+The first drawn comparator listed every device, size and connection as before, in another order. The comparator bench then printed a decision time of 4.209 ns instead of 4.2088 ns, because ngspice's matrix order follows the netlist. The devices are written in the previous order, and the loop and comparator benches print the same figures as with the generated schematics. The generator had rounded junction perimeters to four digits, so six devices of the op-amp and buffer keep those literal values rather than the kit's expressions, to leave the netlist unchanged.
+
+## Controller at transistor level too slow for the supply bench
+
+The supply bench was to run the synthesised controller (about 180 sky130_fd_sc_hd cells from the flow's own synthesis step, turned into a SPICE subcircuit of the kit's cells) in place of d_cosim, so that supply.idd_ua would include the controller at 10 MHz. Three attempts were recorded, all at tt_27C_1v80:
+
+1. The whole supply bench with the cell netlist, reltol 1e-5, had not finished its 29.3 us after 60 minutes, when signoff stopped it.
+2. The cell netlist alone, with its clock and a square wave on cmp, took 3.4 to 3.7 minutes for 4 us at reltol 1e-5 (with or without KLU) and 2.2 minutes at reltol 1e-4, so the 28 us of a calibration alone would cost 16 to 26 minutes. It drew 3.0 uA from dvdd, averaged over the microsecond from 3 to 4 us of a calibration.
+3. The cell netlist alone beside a 2 GHz source on 1 pF had not finished 3 us after 50 minutes (reltol 1e-5, device bypass on or off), because the drive sets the time points of the whole matrix.
+
+The kit's BSIM4 cells cost about 60 ms a time point for the netlist, and a whole-circuit bench needs tens of thousands of points. CI must stay under 180 CPU-minutes, so the supply bench keeps d_cosim, and its controller current stays a pending row with the 3.0 uA of the scratch run beside the architecture's budget of 30 uA.
