@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - R1 loads the source nodes, so the gain is about 17, and a model that takes its gain from the amplifier alone is 0.6 dB high.
      - medium
      - The model takes its gain from a run of the core and the amplifier together.
-     - not covered yet: the model is not built
+     - model at every corner (model_agreement): the gain and Vov are fitted from the whole front end at 0.5 GHz, and the model is judged at 2 GHz
    * - DR9
      - The decision waits were counted at the typical low-pass and left half an LSB unsettled at the slowest corner.
      - medium

@@ -41,13 +41,7 @@ A higher code sinks more current from VGR, so vrep and vrep_out fall and vout - 
 
 ## Integration rules
 
-| Rule | Reason |
-|---|---|
-| Hold cal high until cal_done falls (at most three clock cycles). | a shorter pulse can be missed by the synchroniser |
-| Keep RF idle from the rising edge of cal until cal_done rises. | the search nulls the offset with no signal |
-| Do not sample the ADC while cal_done is low. | each ADC kick leaves 0.5 to 1.5 LSB at the comparator, depending on where the strobe falls |
-| Read vout - vrep_out as the ADC holds it, with the ADC input shown here: 1 pF reset to ground before each sample, a 100 ns sample once per microsecond, held at the end of the window. | the followers were shown to recover from that load alike, not from a larger one |
-| Allow 500 ns after an RF level change before the ADC window closes. | settling is specified, and judged, 500 ns after a step |
+The rules for the chip around GLOSS (calibration handshake, RF and ADC idle during a calibration, the ADC load and window that the outputs were shown to drive) are in one table in doc/datasheet.md, with the operating conditions and the error budget.
 
 ## Results
 
@@ -104,13 +98,15 @@ The project needs `signoff`, its sign-off tool, on the PATH. Only a run whose la
 
 | Folder | Content |
 |---|---|
-| xschem/ | leaf cells: gloss_core (drawn), gloss_opamp, gloss_feedback, gloss_buffer, gloss_dac, gloss_comparator; generators/ types out the regular ones |
+| xschem/ | leaf cells: gloss_core, gloss_opamp, gloss_buffer and gloss_comparator (drawn), gloss_feedback and gloss_dac (regular arrays typed out by generators/) |
 | layout/ | gloss_core.tcl, the Magic script that draws the core, and the script that renders its picture |
 | spice/ | hand-written levels: gloss_afe (analog top), gloss_logic (controller through d_cosim and sky130_fd_sc_hd buffers), gloss_top |
 | rtl/ | gloss_cal.sv, the offset controller |
-| benches/ | ngspice decks for the sign-off benches and their measurement scripts |
-| python/ | gloss_measure, the measurements that the benches make |
-| tests/ | measurement tests, the controller bench and its cases, and the planted faults |
+| model/ | gloss_afe_model.sv, the real-number model of the analog front end |
+| flow/ | the stock OpenROAD flow for the controller on sky130hd: its configuration, constraints and script |
+| benches/ | ngspice decks for the sign-off benches, the model bench and the controller benches' runner, and their measurement scripts |
+| python/ | gloss_measure, the measurements that the benches make, and gloss_plots, the datasheet's curves |
+| tests/ | measurement tests, the controller testbenches and their cases, and the planted faults |
 | signoff/ | gloss.toml (the whole circuit), gloss_core.toml (the drawn core alone), the locked limits and the pending list |
 | crossings/ | the corner crossings run once outside CI by `make crossings` |
-| doc/ | the design review table, the design failures, the crossings and the layout picture |
+| doc/ | the datasheet and its curves, the design review table, the design failures, the crossings and the layout picture |
