@@ -45,7 +45,7 @@ The rules for the chip around GLOSS (calibration handshake, RF and ADC idle duri
 
 ## Results
 
-The figures below come from `signoff run signoff/gloss.toml`, as `.ci/run` ran it on a clean clone, with the core as its extracted layout (Magic, capacitance only) and every other cell as its schematic (netlisted by xschem, with junction areas and estimated wire loads). The last column is a run of the same benches with the core's schematic, `signoff sim signoff/gloss.toml chain settle supply tap loop drift --corner tt_27C_1v80 --schematic`. The real-number model does not exist yet.
+The figures below come from `signoff run signoff/gloss.toml`, as `.ci/run` ran it on a clean clone, with the core as its extracted layout (Magic, capacitance only) and every other cell as its schematic (netlisted by xschem, with junction areas and estimated wire loads). The last column is a run of the same benches with the core's schematic, `signoff sim signoff/gloss.toml chain settle supply tap loop drift --corner tt_27C_1v80 --schematic`. The figures in the table are those of the clean-clone run of the issue before this one, on the same circuit. In the clean-clone run of this change (commit a9bac6c), the square-law, monotonic, calibrated-zero, held-zero, settling, phase-margin, supply, drift, comparator and residual-offset rows printed the values of the table to its digits. The DAC carry row printed 0.0025 LSB at three sigma against the 0.24 LSB of the table, a difference not yet explained. That run adds the model, logic and flow rows listed after the table.
 
 | Row | Limit | tt_27C_1v80 | ss_m20C_1v62 | ss_85C_1v62 | ff_m20C_1v98 | tt_27C_1v80, core schematic |
 |---|---|---|---|---|---|---|
@@ -79,7 +79,23 @@ The held rows judge what the ADC holds at the end of its window. The rectifier's
 
 The residual offset is judged against the rise for 20 mV peak at 0.5 GHz, where the transient is four times cheaper. That rise is about 3% below the rise at 2 GHz (3.62 mV in the offset bench against 3.74 mV in the chain at tt_27C_1v80, extracted core), so the ratio errs high. The drift bench trims at 27 C by a successive approximation on operating points of the analog top, not with the controller, whose clocked comparator has no operating point.
 
-The core (doc/gloss_core_layout.png) is 41,199 um2. Its configuration signoff/gloss_core.toml passes DRC in Magic and KLayout, LVS and its row. Two planted faults are in place: a tail unit typed as the wrong branch in the layout script, which LVS catches, and a missing device in bit 5 of the DAC, which the DAC bench's carry row catches. The model, the logic bench, the reset test, the flow and the other two planted faults are not built yet and stand in `signoff/pending`.
+The core (doc/gloss_core_layout.png) is 41,199 um2. Its configuration signoff/gloss_core.toml passes DRC in Magic and KLayout, LVS and its row.
+
+The clean-clone run of commit a9bac6c adds these rows, all met:
+
+| Row | Limit | tt_27C_1v80 | ss_m20C_1v62 | ss_85C_1v62 | ff_m20C_1v98 |
+|---|---|---|---|---|---|
+| model against the transistors at 100 mV peak, 2 GHz (model fitted from the extracted-core runs) | 0.3 dB | 0.026 dB | 0.037 dB | 0.039 dB | 0.023 dB |
+
+| Row | Limit | Figure |
+|---|---|---|
+| failures of the controller bench around the model (Icarus, 54 cases) | 0 | 0 |
+| controller outputs unknown after reset (Icarus) | 0 | 0 |
+| routing violations of the controller (stock flow, sky130hd) | 0 | 0 |
+| setup slack, slow / fast Liberty, 5% derate | 0 ns | 64.31 / 68.12 ns |
+| hold slack, slow / fast Liberty, 5% derate | 0 ns | 0.640 / 0.162 ns |
+
+Four planted faults are in place: a tail unit typed as the wrong branch in the layout script (LVS), a missing device in bit 5 of the DAC (the DAC carry row), the rectifier hold capacitor strapped to vss in schematic and layout (model agreement, 0.67 dB at tt_27C_1v80 in a scratch run) and the controller's mean truncated instead of rounded (the controller bench). The supply current has no controller share, because the controller runs in d_cosim (see `signoff/pending` and doc/failures.md).
 
 ## Building and signing off
 
@@ -90,7 +106,7 @@ make signoff      # builds the netlists, the controller and the layout, then run
 make test         # the measurement tests (pytest) and the controller bench (Icarus)
 ```
 
-The project needs `signoff`, its sign-off tool, on the PATH. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failing item in `signoff/pending`, which CI prints. `.ci/run` installs pytest, builds everything (the netlists, the controller and the core's layout), runs the tests and each configuration in `signoff/` whole, and prints `signoff/pending`, its wall time and the CPU time of all it started. On a clean clone on an 8-core machine it took 1160 s and 134 CPU-minutes (132.4 user, 1.6 system). signoff/gloss.toml ended SIGNOFF OPEN with 18 of 26 rows met and the other 8 (model, logic and flow rows, not built yet) pending, and signoff/gloss_core.toml ended SIGNOFF PASS. By the times of the run logs, the four chain runs took 70 of those minutes (17 to 19 each, most of it the 7 us of 2 GHz drive, which needs about 30 time points a nanosecond), the four settling runs 25, the 30 offset samples 28 and everything else 10. A 2-core machine should take about 70 minutes.
+The project needs `signoff`, its sign-off tool, on the PATH. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failing item in `signoff/pending`, which CI prints. `.ci/run` installs pytest, builds everything (the netlists, the controller and the core's layout), runs the tests and each configuration in `signoff/` whole, and prints `signoff/pending`, its wall time and the CPU time of all it started. On a clean clone on an 8-core machine (commit a9bac6c) it took 1880 s and 178.8 CPU-minutes (176.3 user, 2.5 system), close to the 180-minute budget. Both configurations ended SIGNOFF PASS; the pending rows print and gate nothing. The four chain runs took about 70 of those minutes, the settling runs 25, the offset samples 28, the model bench and its planted fault about 20, the flow about 4 and everything else about 30. A 2-core machine should take about 90 minutes.
 
 `make crossings` runs each block's shortest bench once at the corner crossings that the sign-off corners leave out (doc/crossings.md). It is not part of CI.
 
