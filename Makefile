@@ -6,7 +6,7 @@ JOBS     ?= 2
 
 .PHONY: all netlists schematics rtl test controller-test signoff crossings clean
 
-all: netlists rtl layout
+all: netlists rtl layout logic-cells
 
 netlists: $(NETLISTS)
 
@@ -44,6 +44,26 @@ build/rtl/gloss_cal.vvp: rtl/gloss_cal.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
 
+# the controller in the kit's cells at transistor level, for the supply bench
+HD_REF   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+HD_LIB   := $(HD_REF)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+HD_SPICE := $(HD_REF)/spice/sky130_fd_sc_hd.spice
+# power-domain (lpflow) and probe cells are left out, as in the flow
+HD_AVOID := -dont_use *__lpflow_* -dont_use *__probe*
+
+.PHONY: logic-cells
+
+logic-cells: build/logic/gloss_cal_cells.spice
+
+build/logic/gloss_cal.json: rtl/gloss_cal.sv
+	@mkdir -p $(@D)
+	yosys -q -l $(@D)/gloss_cal_synth.log -p 'read_slang $<; synth -top gloss_cal -flatten' \
+		-p 'dfflibmap -liberty $(HD_LIB) $(HD_AVOID); abc -liberty $(HD_LIB) $(HD_AVOID); opt_clean -purge' \
+		-p 'tee -o $(@D)/gloss_cal_cells.stat stat -liberty $(HD_LIB); write_json $@'
+
+build/logic/gloss_cal_cells.spice: build/logic/gloss_cal.json benches/cell_netlist.py
+	$(PYTHON) benches/cell_netlist.py $< $(HD_SPICE) gloss_cal $@
+
 # the controller around the model, and its reset test, as signoff runs them
 controller-test:
 	SIGNOFF_DIR=build/logic $(PYTHON) benches/logic.py logic
@@ -64,6 +84,7 @@ CROSSINGS := ss_m20C_1v62,ff_85C_1v62,ff_m20C_1v98_rc_high,ss_85C_1v62_rc_low
 crossings: all
 	signoff sim crossings/gloss_crossings.toml tap loop dac comparator supply --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/blocks
 	signoff sim crossings/gloss_crossings.toml chain --corner tt_27C_1v80 --at f_rf=0.5e9,3e9 -j $(JOBS) --out build/crossings/band
+	signoff sim crossings/gloss_crossings.toml overload --corner ss_m20C_1v62,tt_27C_1v80 --samples 0 -j $(JOBS) --out build/crossings/overload
 
 .PHONY: flow
 

@@ -101,9 +101,46 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - The ADC sampled during calibration, and the outputs recovering at different speeds left 0.5 to 1.5 LSB at the comparator, depending on the strobe phase.
      - medium
      - The ADC does not sample while cal_done is low. The rule stands beside the RF-idle rule in the integration rules, and the bench ADC starts after calibration.
-     - README integration rules; every whole-circuit bench starts its ADC at 28 us, after cal_done
+     - README integration rules; every whole-circuit bench starts its ADC at 49 us, after cal_done
    * - DR19
      - The settling bench took its final level 0.86 to 0.99 us after each step, so a 400 ns tail read -0.74 dB and passed the 1 dB row.
      - medium
      - The final level is held 3.5 us after each step, and the settling measurement refuses a final taken earlier than 3 us.
      - settle at every corner; tests of the settling measurement with a 400 ns first-order step that must fail
+
+The whole specification was then reviewed on a clean clone, with the core drawn and extracted, and five more findings came out of checks that no row made: a .noise run, an AC run from the supply, an overload step and a model of the search with noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR20
+     - The reading carried 1.85 mV rms of noise (vout - vrep_out, 10 kHz to 1 GHz, fixed code, no RF), half the output for 20 mV peak. The two R1 resistors of about 50 kOhm gave 47% of the power, the core 42% (detector flicker, then the gate-bias resistors), the op-amp's mirror 10%. Every transient is noiseless, so no row saw it.
+     - high
+     - A reading is the mean of four ADC samples 1 us apart, and its noise is held to 1.0 mV rms at every corner. R1 and Rg are now 10 kOhm.
+     - noise at every corner (reading_noise, a row of the project's own); tests of the averaging weight with white, narrow-band and flicker spectra
+   * - DR21
+     - gloss_top had no code port, though the specification lists a seven-bit offset code among the outputs.
+     - medium
+     - code[6:0] are ports of gloss_top, driven from the controller's outputs like cal_done.
+     - chain and offset print the final code from the ports
+   * - DR22
+     - The supply row had no controller current, because the controller runs in d_cosim and its cell netlist beside a 2 GHz drive did not finish.
+     - medium
+     - The supply bench is a command bench. The analog top runs with d_cosim and the controller's cell netlist runs alone, and each state's total is the sum of the two. The row is the larger total.
+     - supply at tt_27C_1v80 (supply_current); tests of the bench's parsing and sums
+   * - DR23
+     - The vout follower leaves its input range at high amplitude, so the held output stops rising near 250 mV peak at ss_m20C_1v62. The output never fell.
+     - low
+     - The datasheet gives the output range by corner and the overload behaviour. The monotonic check runs to 700 mV peak once outside CI.
+     - overload in make crossings (overload_monotonic) at ss_m20C_1v62 and tt_27C_1v80
+   * - DR24
+     - With the noise of DR20 at the comparator, two searches put one of 30 samples past a residual bar with a probability of 0.09 to 0.47.
+     - high
+     - The controller applies the rounded mean of four searches, in the input order straight, swapped, swapped, straight (423 clock cycles). The offset bench calibrates with seeded noise at the comparator input, sized by a .noise run at the same corner and sample.
+     - offset, 30 samples with decision noise (residual_offset, held_residual_offset); the controller bench's cases for the four searches

@@ -141,19 +141,127 @@ _FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 def read_figures(path, names):
     """Values of 'name = number' lines in a log; every name must be there exactly as a number."""
-    found = {}
     with open(path, encoding="utf-8", errors="replace") as log:
-        for line in log:
-            match = _FIGURE.match(line)
-            if match and match.group(1) in names:
-                try:
-                    value = float(match.group(2))
-                except ValueError as error:
-                    raise MeasureError(f"{match.group(1)} is not a number: {match.group(2)!r}") from error
-                if math.isnan(value) or math.isinf(value):
-                    raise MeasureError(f"{match.group(1)} is not finite")
-                found[match.group(1)] = value
+        lines = log.read().splitlines()
+    try:
+        return figures_in_lines(lines, names)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+
+
+def figures_in_lines(lines, names):
+    """As read_figures, from lines already read; a later line of a name replaces an earlier one."""
+    found = {}
+    for line in lines:
+        match = _FIGURE.match(line)
+        if match and match.group(1) in names:
+            try:
+                value = float(match.group(2))
+            except ValueError as error:
+                raise MeasureError(f"{match.group(1)} is not a number: {match.group(2)!r}") from error
+            if math.isnan(value) or math.isinf(value):
+                raise MeasureError(f"{match.group(1)} is not finite")
+            found[match.group(1)] = value
     missing = [name for name in names if name not in found]
     if missing:
-        raise MeasureError(f"{path}: missing {', '.join(missing)}")
+        raise MeasureError(f"missing {', '.join(missing)}")
     return found
+
+
+def read_spectrum(path):
+    """Frequency and density columns of an ngspice wrdata file of one noise vector."""
+    frequencies, densities = [], []
+    with open(path, encoding="utf-8", errors="replace") as table:
+        for number, line in enumerate(table, 1):
+            if not line.strip():
+                continue
+            fields = line.split()
+            if len(fields) != 2:
+                raise MeasureError(f"{path}:{number}: expected frequency and density: {line.strip()!r}")
+            try:
+                frequency, density = float(fields[0]), float(fields[1])
+            except ValueError as error:
+                raise MeasureError(f"{path}:{number}: not a number: {line.strip()!r}") from error
+            frequencies.append(frequency)
+            densities.append(density)
+    return frequencies, densities
+
+
+def _density_squared(frequencies, densities):
+    if len(frequencies) != len(densities) or len(frequencies) < 2:
+        raise MeasureError("a spectrum needs two points or more, with a density for each frequency")
+    for value in list(frequencies) + list(densities):
+        if math.isnan(value) or math.isinf(value):
+            raise MeasureError(f"not a finite number in the spectrum: {value!r}")
+    if frequencies[0] <= 0 or any(f2 <= f1 for f1, f2 in zip(frequencies, frequencies[1:])):
+        raise MeasureError("frequencies must be positive and rise")
+    if any(d <= 0 for d in densities):
+        raise MeasureError("a noise density must be positive")
+    logs_f = [math.log(f) for f in frequencies]
+    logs_p = [2.0 * math.log(d) for d in densities]
+    index = 0
+
+    # power-law between points; the grid only rises, so the index only moves on
+    def at(frequency):
+        nonlocal index
+        while index < len(frequencies) - 2 and frequency > frequencies[index + 1]:
+            index += 1
+        share = (math.log(frequency) - logs_f[index]) / (logs_f[index + 1] - logs_f[index])
+        return math.exp(logs_p[index] + share * (logs_p[index + 1] - logs_p[index]))
+
+    return at
+
+
+def _integral(frequencies, densities, weight, low, high, finest):
+    """Integral of density^2 times weight from low to high, the density a power law between points."""
+    if not 0 < low < high:
+        raise MeasureError("the band must be positive and rise")
+    if low < frequencies[0] * (1 - 1e-9) or high > frequencies[-1] * (1 + 1e-9):
+        raise MeasureError(f"the spectrum covers {frequencies[0]:g} to {frequencies[-1]:g} Hz, not {low:g} to {high:g}")
+    power = _density_squared(frequencies, densities)
+
+    # every spectrum point is a grid point, so no narrow feature is stepped over
+    edges = [low] + [f for f in frequencies if low < f < high] + [high]
+    total = 0.0
+    for start, stop in zip(edges, edges[1:]):
+        steps = max(1, math.ceil((stop - start) / min(0.01 * start, finest)))
+        step = (stop - start) / steps
+        previous = power(start) * weight(start)
+        for k in range(1, steps + 1):
+            frequency = start + k * step
+            value = power(frequency) * weight(frequency)
+            total += 0.5 * (previous + value) * step
+            previous = value
+    return total
+
+
+def averaged_noise_rms(frequencies, densities, samples, spacing, low, high):
+    """Rms of the mean of evenly spaced samples of a noise with the given density (per root Hz),
+    integrated from low to high with the averager's weight |sin(N pi f T) / (N sin(pi f T))|^2."""
+    if samples < 1 or spacing <= 0:
+        raise MeasureError("the average needs one sample or more and a positive spacing")
+
+    def weight(frequency):
+        phase = math.pi * frequency * spacing
+        if abs(math.sin(phase)) < 1e-12:
+            return 1.0
+        return (math.sin(samples * phase) / (samples * math.sin(phase))) ** 2
+
+    # the weight's lobes are 1 / (N T) wide, so the grid resolves each with 32 steps
+    return math.sqrt(_integral(frequencies, densities, weight, low, high, 1.0 / (samples * spacing) / 32.0))
+
+
+def held_step_sigma(frequencies, gains, target_rms, step, low, high):
+    """Sigma of independent random values held for step each that, through the given gain, give
+    target_rms; such a source has a one-sided density of 2 sigma^2 step sinc^2(pi f step)."""
+    if step <= 0 or not target_rms > 0:
+        raise MeasureError("the step and the target must be positive")
+
+    def weight(frequency):
+        phase = math.pi * frequency * step
+        return 1.0 if phase == 0 else (math.sin(phase) / phase) ** 2
+
+    band = _integral(frequencies, gains, weight, low, high, 1.0 / step / 32.0)
+    if not band > 0:
+        raise MeasureError("the injection has no gain in the band")
+    return target_rms / math.sqrt(2.0 * step * band)

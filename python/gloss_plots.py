@@ -14,7 +14,7 @@ import gloss_measure as measure
 CORNERS = ("tt_27C_1v80", "ss_m20C_1v62", "ss_85C_1v62", "ff_m20C_1v98")
 AMPLITUDES_MV = (0, 20, 70, 90, 110, 130, 150, 180)
 LAW_MV = (70, 90, 110, 130, 150)
-STEP_US = {"30.598": "rise, 70 to 150 mV", "34.598": "fall, 150 to 70 mV"}
+STEP_US = {"51.598": "rise, 70 to 150 mV", "55.598": "fall, 150 to 70 mV"}
 CURVE = re.compile(r"^curve\s+(\S+)\s+(-?\d+)\s+(\S+)\s*$")
 CURVE_STEP_NS = 20.0
 
@@ -63,7 +63,7 @@ def offset_samples(offset_folder):
     """Residual over the 20 mV output, straight and held, for each mismatch sample."""
     samples = []
     for folder in sorted(Path(offset_folder).glob("*_sample_*"), key=lambda p: int(p.name.rsplit("_", 1)[1])):
-        figures = measure.read_figures(folder / "post.log", ["residual_ratio", "held_residual_ratio"])
+        figures = measure.read_figures(folder / "command.log", ["residual_ratio", "held_residual_ratio"])
         samples.append((int(folder.name.rsplit("_", 1)[1]), figures["residual_ratio"],
                         figures["held_residual_ratio"]))
     if not samples:

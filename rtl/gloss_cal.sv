@@ -45,17 +45,22 @@ module gloss_cal #(
 
     // search state
     logic                  busy;
+    logic [1:0]            search;
     logic [2:0]            bit_index;
     logic [COUNT_BITS-1:0] count;
-    logic [6:0]            first_code;
+    logic [8:0]            sum;
     logic                  keep;
     logic [6:0]            decided;
+    logic [8:0]            total;
     logic [6:0]            mean;
 
     // cmp = 0 means vout is below vrep_out with straight inputs; swap inverts it
     assign keep = (cmp == swap);
     assign decided = keep ? code : code & ~(7'd1 << bit_index);
-    assign mean = 7'(({1'b0, first_code} + {1'b0, decided} + 8'd1) >> 1);
+
+    // rounded mean of the four codes, which sum to at most 508
+    assign total = sum + 9'(decided);
+    assign mean = 7'((total + 9'd2) >> 2);
 
     function automatic logic [COUNT_BITS-1:0] load_count(input logic [2:0] index);
         return COUNT_BITS'(wait_cycles(int'(index)) - 1);
@@ -69,9 +74,10 @@ module gloss_cal #(
             strobe <= 1'b0;
             cal_done <= 1'b0;
             busy <= 1'b0;
+            search <= 2'd0;
             bit_index <= 3'd6;
             count <= '0;
-            first_code <= '0;
+            sum <= '0;
         end else if (cal_rise) begin
             code <= MIDSCALE;
             half <= 1'b1;
@@ -79,8 +85,10 @@ module gloss_cal #(
             strobe <= 1'b0;
             cal_done <= 1'b0;
             busy <= 1'b1;
+            search <= 2'd0;
             bit_index <= 3'd6;
             count <= load_count(3'd6);
+            sum <= '0;
         end else if (busy) begin
             if (strobe) begin
                 strobe <= 1'b0;
@@ -88,11 +96,14 @@ module gloss_cal #(
                     code <= decided | (7'd1 << (bit_index - 3'd1));
                     bit_index <= bit_index - 3'd1;
                     count <= load_count(bit_index - 3'd1);
-                end else if (!swap) begin
-                    // second search, inputs exchanged
-                    first_code <= decided;
+                end else if (search != 2'd3) begin
+                    // next search
+                    // The inputs go straight, swapped, swapped, straight. Both orders are then
+                    // centred on the same instant, which cancels a linear drift of the null.
+                    sum <= total;
                     code <= MIDSCALE;
-                    swap <= 1'b1;
+                    swap <= (search != 2'd2);
+                    search <= search + 2'd1;
                     bit_index <= 3'd6;
                     count <= load_count(3'd6);
                 end else begin

@@ -32,18 +32,18 @@ def run(tmp_path, bench):
 
 def test_clean_logic_run():
     assert logic.read_output("logic", case("logic_run.log")) == {
-        "cases": 54, "calibration_cycles": 213, "failures": 0}
+        "cases": 62, "calibration_cycles": 423, "failures": 0}
 
 
 def test_truncated_mean_run_counts_its_failures():
     figures = logic.read_output("logic", case("logic_fault_run.log"))
-    assert figures["failures"] == 8
-    assert figures["cases"] == 54
+    assert figures["failures"] == 11
+    assert figures["cases"] == 62
 
 
 def test_clean_reset_run():
     assert logic.read_output("reset", case("logic_reset_run.log")) == {
-        "checked_bits": 13717, "unknown_outputs": 0}
+        "checked_bits": 22957, "unknown_outputs": 0}
 
 
 def test_reset_unknowns_add_up():
@@ -62,8 +62,8 @@ def test_reset_unknowns_add_up():
     ("failures = 0", "failures = "),
     ("failures = 0", "failures = 0.0"),
     ("failures = 0", "failure = 0"),
-    ("cases = 54", "cases = 53"),
-    ("cases = 54", "cases = 54\nfailures = 0"),
+    ("cases = 62", "cases = 61"),
+    ("cases = 62", "cases = 62\nfailures = 0"),
     ("pass span_10.02 ", "FAIL span_10.02 "),
     ("pass span_10.02 ", "span_10.02 "),
     ("pass span_10.02 ", "ERROR: gloss_cal_tb.sv:1: pass span_10.02 "),
@@ -75,7 +75,7 @@ def test_garbled_logic_output_fails(old, new):
 
 
 def test_failures_hidden_by_a_count_fail():
-    text = replace(case("logic_fault_run.log"), "failures = 8", "failures = 0")
+    text = replace(case("logic_fault_run.log"), "failures = 11", "failures = 0")
     with pytest.raises(logic.BenchError):
         logic.read_output("logic", text)
 
@@ -88,7 +88,7 @@ def test_case_line_after_figures_fails():
 
 @pytest.mark.parametrize("old, new", [
     ("unknown_outputs = 0", "unknown_outputs = 3"),
-    ("checked_bits = 13717", "checked_bits = 0"),
+    ("checked_bits = 22957", "checked_bits = 0"),
     ("cmp x checked 517 unknown 0", "cmp x checked 517 unknown 2"),
     ("cmp x checked 517 unknown 0", "cmp x checked 517 unknown"),
     ("cmp x checked 517 unknown 0", "cmp x checked x unknown 0"),
@@ -167,7 +167,7 @@ def test_unknown_bench_fails(tmp_path):
     assert run(tmp_path, "nobench").returncode != 0
 
 
-@pytest.mark.parametrize("rows", [None, "span_10.02 10.02\n", "# only a comment\n"])
+@pytest.mark.parametrize("rows", [None, "span_10.02 10.02 0.0\n", "span_10.02 10.02\n", "# only a comment\n"])
 def test_missing_or_garbled_cases_fail(tmp_path, monkeypatch, capsys, rows):
     cases = tmp_path / "cases.txt"
     if rows is not None:

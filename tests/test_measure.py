@@ -218,3 +218,83 @@ def test_settling_garbled_input_is_refused():
         m.settling_error_db_timed(0.0, 500e-9, float("nan"), 4e-6, 1.0)
     with pytest.raises(m.MeasureError):
         m.settling_error_db_timed(0.0, 500e-9, -0.1, 4e-6, 1.0)
+
+
+def _spectrum(shape, low=1e4, high=1e9, points_per_decade=100):
+    count = int(round(math.log10(high / low) * points_per_decade))
+    frequencies = [low * 10 ** (k / points_per_decade) for k in range(count + 1)]
+    return frequencies, [shape(f) for f in frequencies]
+
+
+def _band(centre, density=1e-6, floor=1e-15, width=0.01):
+    return lambda f: density if abs(f / centre - 1) <= width else floor
+
+
+def test_white_noise_sample_and_reading():
+    frequencies, densities = _spectrum(lambda f: 50e-9)
+    sample = m.averaged_noise_rms(frequencies, densities, 1, 1e-6, 1e4, 1e9)
+    reading = m.averaged_noise_rms(frequencies, densities, 4, 1e-6, 1e4, 1e9)
+    assert sample == pytest.approx(50e-9 * math.sqrt(1e9 - 1e4), rel=1e-3)
+    # four independent samples halve the rms
+    assert reading == pytest.approx(sample / 2, rel=0.01)
+
+
+def test_noise_at_the_sample_rate_is_not_averaged():
+    frequencies, densities = _spectrum(_band(1e6), points_per_decade=2000)
+    sample = m.averaged_noise_rms(frequencies, densities, 1, 1e-6, 1e4, 1e9)
+    reading = m.averaged_noise_rms(frequencies, densities, 4, 1e-6, 1e4, 1e9)
+    assert reading == pytest.approx(sample, rel=0.02)
+
+
+def test_slow_noise_is_not_averaged():
+    frequencies, densities = _spectrum(_band(12e3, width=0.1))
+    sample = m.averaged_noise_rms(frequencies, densities, 1, 1e-6, 1e4, 1e9)
+    reading = m.averaged_noise_rms(frequencies, densities, 4, 1e-6, 1e4, 1e9)
+    assert reading == pytest.approx(sample, rel=0.01)
+
+
+def test_noise_at_the_averagers_null_is_removed():
+    # a tone at 1 / (4 T) cancels in the mean of four, and the mean of two keeps half its power
+    frequencies, densities = _spectrum(_band(250e3, width=0.002, floor=1e-18), points_per_decade=2000)
+    sample = m.averaged_noise_rms(frequencies, densities, 1, 1e-6, 1e4, 1e9)
+    four = m.averaged_noise_rms(frequencies, densities, 4, 1e-6, 1e4, 1e9)
+    two = m.averaged_noise_rms(frequencies, densities, 2, 1e-6, 1e4, 1e9)
+    assert four < 0.05 * sample
+    assert two == pytest.approx(sample / math.sqrt(2), rel=0.02)
+
+
+def test_flicker_noise_integral():
+    # density^2 = k / f integrates to k ln(high / low)
+    frequencies, densities = _spectrum(lambda f: math.sqrt(1e-10 / f))
+    sample = m.averaged_noise_rms(frequencies, densities, 1, 1e-6, 1e4, 1e9)
+    assert sample == pytest.approx(math.sqrt(1e-10 * math.log(1e5)), rel=1e-3)
+
+
+def test_spectrum_faults():
+    frequencies, densities = _spectrum(lambda f: 1e-8)
+    with pytest.raises(m.MeasureError):
+        m.averaged_noise_rms(frequencies[:1], densities[:1], 4, 1e-6, 1e4, 1e4)
+    with pytest.raises(m.MeasureError):
+        m.averaged_noise_rms(frequencies[::-1], densities[::-1], 4, 1e-6, 1e4, 1e9)
+    with pytest.raises(m.MeasureError):
+        m.averaged_noise_rms(frequencies, densities[:-1] + [float("nan")], 4, 1e-6, 1e4, 1e9)
+    with pytest.raises(m.MeasureError):
+        m.averaged_noise_rms(frequencies, densities, 4, 1e-6, 1e3, 1e9)
+    with pytest.raises(m.MeasureError):
+        m.averaged_noise_rms(frequencies, densities[:-1] + [0.0], 4, 1e-6, 1e4, 1e9)
+
+
+def test_read_spectrum(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text(" 1.0e4  2.0e-6 \n 2.0e4  1.0e-6 \n")
+    assert m.read_spectrum(str(good)) == ([1e4, 2e4], [2e-6, 1e-6])
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(" 1.0e4  2.0e-6 \n 2.0e4 \n")
+    with pytest.raises(m.MeasureError):
+        m.read_spectrum(str(garbled))
+    words = tmp_path / "words.txt"
+    words.write_text(" 1.0e4  nope \n")
+    with pytest.raises(m.MeasureError):
+        m.read_spectrum(str(words))
+    with pytest.raises(OSError):
+        m.read_spectrum(str(tmp_path / "missing.txt"))

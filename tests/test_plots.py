@@ -16,23 +16,23 @@ def write(path, lines):
 
 
 def test_settle_curves_in_time_order(tmp_path):
-    log = write(tmp_path / "run.log", ["noise", "curve 30.598 -1 0.05", "curve 30.598 0 0.05",
-                                       "curve 30.598 1 0.07", "curve 34.598 -1 0.2", "curve 34.598 0 0.18"])
+    log = write(tmp_path / "run.log", ["noise", "curve 51.598 -1 0.05", "curve 51.598 0 0.05",
+                                       "curve 51.598 1 0.07", "curve 55.598 -1 0.2", "curve 55.598 0 0.18"])
     curves = plots.settle_curves(log)
-    assert curves["30.598"] == [(-20.0, 0.05), (0.0, 0.05), (20.0, 0.07)]
-    assert curves["34.598"] == [(-20.0, 0.2), (0.0, 0.18)]
+    assert curves["51.598"] == [(-20.0, 0.05), (0.0, 0.05), (20.0, 0.07)]
+    assert curves["55.598"] == [(-20.0, 0.2), (0.0, 0.18)]
 
 
 def test_settle_curves_refuse_missing_garbled_or_shuffled(tmp_path):
     with pytest.raises(measure.MeasureError, match="expected"):
-        plots.settle_curves(write(tmp_path / "a.log", ["curve 30.598 0 0.05"]))
+        plots.settle_curves(write(tmp_path / "a.log", ["curve 51.598 0 0.05"]))
     with pytest.raises(measure.MeasureError, match="unreadable"):
-        plots.settle_curves(write(tmp_path / "b.log", ["curve 30.598 0"]))
+        plots.settle_curves(write(tmp_path / "b.log", ["curve 51.598 0"]))
     with pytest.raises(measure.MeasureError, match="not a number"):
-        plots.settle_curves(write(tmp_path / "c.log", ["curve 30.598 0 $&curve_point"]))
+        plots.settle_curves(write(tmp_path / "c.log", ["curve 51.598 0 $&curve_point"]))
     with pytest.raises(measure.MeasureError, match="order"):
-        plots.settle_curves(write(tmp_path / "d.log", ["curve 30.598 1 0.05", "curve 30.598 0 0.05",
-                                                       "curve 34.598 0 0.1"]))
+        plots.settle_curves(write(tmp_path / "d.log", ["curve 51.598 1 0.05", "curve 51.598 0 0.05",
+                                                       "curve 55.598 0 0.1"]))
 
 
 def test_law_errors_of_a_square_law_and_a_doubled_point(tmp_path):
@@ -52,7 +52,7 @@ def test_offset_samples_in_sample_order(tmp_path):
     for number, ratio in ((10, 0.5), (2, 0.25)):
         folder = tmp_path / f"ss_m20C_1v62_sample_{number}"
         folder.mkdir()
-        write(folder / "post.log", [f"residual_ratio = {ratio}", f"held_residual_ratio = {2 * ratio}"])
+        write(folder / "command.log", [f"residual_ratio = {ratio}", f"held_residual_ratio = {2 * ratio}"])
     assert plots.offset_samples(tmp_path) == [(2, 0.25, 0.5), (10, 0.5, 1.0)]
     with pytest.raises(measure.MeasureError, match="no mismatch"):
         plots.offset_samples(tmp_path / "none")

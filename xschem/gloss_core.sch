@@ -45,9 +45,10 @@ against the gate} -120 -260 0 0 0.2 0.2 {}
 N -200 -200 -90 -200 {lab=rf_in}
 N -30 -200 40 -200 {lab=gate_d}
 N 40 -200 80 -200 {lab=gate_d}
-C {sky130_fd_pr/res_high_po_0p35.sym} 40 -100 0 0 {name=Rg_d L=49 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {50 kOhm, pole near
-8 MHz with Cc} 50 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 40 -100 0 0 {name=Rg_d L=8.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {10 kOhm, pole near 42 MHz
+with Cc, kT/C spread past
+the output band} 50 -130 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -100 0 0 {name=l1 sig_type=std_logic lab=vss}
 N 40 -200 40 -130 {lab=gate_d}
 N 40 -70 40 -40 {lab=vgd}
@@ -107,9 +108,9 @@ as="expr('int((@nf + 2) / 2) * @W / @nf * 0.29')"
 pd="expr('2 * int((@nf + 1) / 2) * (@W / @nf + 0.29)')"
 ps="expr('2 * int((@nf + 2) / 2) * (@W / @nf + 0.29)')"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {tail sink 100 uA,
-10 times M_in} 330 180 0 0 0.2 0.2 {}
-C {lab_pin.sym} 270 160 0 0 {name=l4 sig_type=std_logic lab=iref}
+T {tail sink, 100 uA at 27 C,
+falls with mobility} 330 180 0 0 0.2 0.2 {}
+C {lab_pin.sym} 270 160 0 0 {name=l4 sig_type=std_logic lab=vbt}
 C {lab_pin.sym} 310 160 0 1 {name=l5 sig_type=std_logic lab=vss}
 N 310 190 310 260 {lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 640 -200 3 0 {name=Cc_r model=cap_mim_m3_1 W=13.2 L=13.2 MF=1 spiceprefix=X}
@@ -118,7 +119,7 @@ top plate grounded} 580 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 610 -200 0 0 {name=l6 sig_type=std_logic lab=vss}
 N 670 -200 740 -200 {lab=gate_r}
 N 740 -200 780 -200 {lab=gate_r}
-C {sky130_fd_pr/res_high_po_0p35.sym} 740 -100 0 0 {name=Rg_r L=49 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 740 -100 0 0 {name=Rg_r L=8.4 model=res_high_po_0p35 spiceprefix=X mult=1}
 T {equal to Rg_d} 750 -130 0 0 0.2 0.2 {}
 C {lab_pin.sym} 720 -100 0 0 {name=l7 sig_type=std_logic lab=vss}
 N 740 -200 740 -130 {lab=gate_r}
@@ -177,7 +178,7 @@ pd="expr('2 * int((@nf + 1) / 2) * (@W / @nf + 0.29)')"
 ps="expr('2 * int((@nf + 2) / 2) * (@W / @nf + 0.29)')"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {copy of M_t_d} 1030 180 0 0 0.2 0.2 {}
-C {lab_pin.sym} 970 160 0 0 {name=l10 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 970 160 0 0 {name=l10 sig_type=std_logic lab=vbt}
 C {lab_pin.sym} 1010 160 0 1 {name=l11 sig_type=std_logic lab=vss}
 N 1010 190 1010 260 {lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 -200 0 0 {name=M_p_vg L=1 W=60 nf=6 mult=1
@@ -257,16 +258,15 @@ N 400 900 480 900 {lab=vss}
 N 480 900 850 900 {lab=vss}
 N 850 900 1050 900 {lab=vss}
 N 1050 900 1250 900 {lab=vss}
-N -200 560 -160 560 {lab=iref}
-N -160 560 -100 560 {lab=iref}
+N -200 560 -100 560 {lab=iref}
 N -100 560 0 560 {lab=iref}
 N 0 560 0 610 {lab=iref}
 N -100 560 -100 760 {lab=iref}
 N -100 760 -40 760 {lab=iref}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -160 700 0 0 {name=Cb_n model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
 T {1 pF on the
-sink gates} -330 740 0 0 0.2 0.2 {}
-N -160 560 -160 670 {lab=iref}
+tail gates} -330 740 0 0 0.2 0.2 {}
+C {lab_pin.sym} -160 670 0 0 {name=l55 sig_type=std_logic lab=vbt}
 N -160 730 -160 900 {lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -20 640 0 0 {name=M_c_in L=0.5 W=20 nf=1 mult=1
 ad="expr('int((@nf + 1) / 2) * @W / @nf * 0.29')"
@@ -445,3 +445,41 @@ C {lab_wire.sym} 850 700 0 0 {name=l51 sig_type=std_logic lab=amp_mid}
 C {lab_wire.sym} 1050 700 0 0 {name=l52 sig_type=std_logic lab=buf_mid}
 C {lab_wire.sym} 1250 700 0 0 {name=l53 sig_type=std_logic lab=out_mid}
 C {lab_wire.sym} 170 600 0 0 {name=l54 sig_type=std_logic lab=vbp}
+T {tail bias} 1400 360 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1480 500 0 0 {name=M_p_ov L=1 W=20 nf=1 mult=1
+ad="expr('int((@nf + 1) / 2) * @W / @nf * 0.29')"
+as="expr('int((@nf + 2) / 2) * @W / @nf * 0.29')"
+pd="expr('2 * int((@nf + 1) / 2) * (@W / @nf + 0.29)')"
+ps="expr('2 * int((@nf + 2) / 2) * (@W / @nf + 0.29)')"
+nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {copy of M_p_d,
+10 uA} 1530 440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1460 500 0 0 {name=l56 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1500 500 0 1 {name=l57 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1500 430 0 0 {name=l58 sig_type=std_logic lab=vdd}
+N 1500 470 1500 430 {lab=vdd}
+N 1500 530 1500 550 {lab=vbt}
+N 1500 550 1500 570 {lab=vbt}
+N 1500 550 1560 550 {lab=vbt}
+C {lab_pin.sym} 1560 550 0 1 {name=l59 sig_type=std_logic lab=vbt}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1500 600 0 0 {name=R_ov L=9.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {10 kOhm at 11 uA, tail
+gates 0.11 V above M_ov} 1530 580 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1480 600 0 0 {name=l60 sig_type=std_logic lab=vss}
+N 1500 630 1500 645 {lab=vov}
+N 1500 645 1500 660 {lab=vov}
+N 1440 645 1500 645 {lab=vov}
+N 1440 645 1440 690 {lab=vov}
+N 1440 690 1460 690 {lab=vov}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 690 0 0 {name=M_ov L=2 W=200 nf=10 mult=1
+ad="expr('int((@nf + 1) / 2) * @W / @nf * 0.29')"
+as="expr('int((@nf + 2) / 2) * @W / @nf * 0.29')"
+pd="expr('2 * int((@nf + 1) / 2) * (@W / @nf + 0.29)')"
+ps="expr('2 * int((@nf + 2) / 2) * (@W / @nf + 0.29)')"
+nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {a tail in weak inversion,
+near its threshold} 1530 700 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1500 690 0 1 {name=l61 sig_type=std_logic lab=vss}
+N 1500 720 1500 900 {lab=vss}
+C {lab_pin.sym} 1500 900 0 0 {name=l62 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 1500 660 0 0 {name=l63 sig_type=std_logic lab=vov}

@@ -102,13 +102,13 @@ module gloss_cal_reset_tb;
         @(posedge clk);
         #30 cal = 1'b1;
         begin_phase();
-        repeat (2 * 260) begin
+        repeat (2 * 470) begin
             @(clk);
             #1 check_outputs();
             if (half === 1'b1) cal = 1'b0;
             if (clk && strobe === 1'b1) strobes++;
         end
-        if (strobes != 14 || cal_done !== 1'b1)
+        if (strobes != 28 || cal_done !== 1'b1)
             $fatal(1, "%s: %0d strobes, cal_done %b", name, strobes, cal_done);
         end_phase(name);
     endtask

@@ -7,19 +7,26 @@ module gloss_cal_tb;
     localparam real DECIDE_NS = 25.0;
     localparam int SETTLE_CYCLES = 50;
     localparam int DONE_CYCLES = 1000;
-    localparam int CYCLE_LIMIT = 40000;
+    localparam int CYCLE_LIMIT = 80000;
     localparam int RECORDS = 64;
+    localparam int SEARCHES = 4;
+    localparam int TRIALS = 7 * SEARCHES;
 
     // decision waits and calibration length from the low-pass
     function automatic int wait_cycles(input int index);
         return int'($ceil((index + 3) * $ln(2.0) * TAU_NS / CLOCK_NS)) + 1;
     endfunction
 
-    // synchroniser and start, then fourteen trials of a wait and a strobe cycle each
+    // synchroniser and start, then four searches of seven trials, a wait and a strobe cycle each
     function automatic int calibration_cycles();
         int total = 3;
-        for (int index = 0; index < 7; index++) total += 2 * (wait_cycles(index) + 1);
+        for (int index = 0; index < 7; index++) total += SEARCHES * (wait_cycles(index) + 1);
         return total;
+    endfunction
+
+    // input order straight, swapped, swapped, straight
+    function automatic bit search_swapped(input int search);
+        return search == 1 || search == 2;
     endfunction
 
     logic       clk = 1'b0;
@@ -139,12 +146,28 @@ module gloss_cal_tb;
         cycles = edges - rise_edge;
     endtask
 
-    // judge the last two searches recorded, the applied code and the length
+    // The null moves by drift_lsb after each search, stepped 1 ns after the edge that reads
+    // the last trial, while the code returns to midscale.
+    task automatic wait_done_drifting(input int rise_edge, input int first_strobe, input real null_lsb,
+                                      input real offset_lsb, input real drift_lsb, output int cycles);
+        int search;
+        while (cal_done !== 1'b1 && edges - rise_edge < DONE_CYCLES) begin
+            @(posedge clk);
+            #1 search = (strobes - first_strobe) / 7;
+            if (search < SEARCHES) set_plant(null_lsb + search * drift_lsb, offset_lsb);
+        end
+        cycles = edges - rise_edge;
+    endtask
+
+    // judge the last four searches recorded, the applied code and the length
     task automatic judge(input string name, input real null_lsb, input real offset_lsb,
-                         input int cycles, input int latency, input int last, input int events);
-        logic [6:0] found [2];
+                         input real drift_lsb, input int cycles, input int latency, input int last,
+                         input int events);
+        logic [6:0] found [SEARCHES];
         logic [6:0] expected;
         logic [6:0] decided;
+        logic [8:0] sum;
+        logic       swapped;
         logic       keep;
         int         base;
         int         slot;
@@ -155,22 +178,22 @@ module gloss_cal_tb;
         real        limit;
         bit         pinned;
 
-        found[0] = 'x;
-        found[1] = 'x;
+        for (search = 0; search < SEARCHES; search++) found[search] = 'x;
         decided = 'x;
-        base = last - 14;
+        base = last - TRIALS;
         require(cal_done === 1'b1, "cal_done did not rise");
         require(base >= 0, $sformatf("%0d strobes", last));
 
         if (base >= 0) begin
             trial_faults = 0;
-            for (int trial = 0; trial < 14; trial++) begin
+            for (int trial = 0; trial < TRIALS; trial++) begin
                 search = trial / 7;
+                swapped = search_swapped(search);
                 index = 6 - trial % 7;
                 slot = (base + trial) % RECORDS;
                 expected = (index == 6) ? 7'd64 : decided | (7'd1 << index);
                 if (trial_code[slot] !== expected || trial_half[slot] !== 1'b1
-                    || trial_swap[slot] !== search[0] || trial_cmp[slot] === 1'bx
+                    || trial_swap[slot] !== swapped || trial_cmp[slot] === 1'bx
                     || (trial > 0 && read_edge[slot] - read_edge[(slot + RECORDS - 1) % RECORDS] - 1
                                      != wait_cycles(index))) begin
                     if (trial_faults == 0)
@@ -179,21 +202,24 @@ module gloss_cal_tb;
                                                 trial_cmp[slot]));
                     trial_faults++;
                 end
-                keep = trial_cmp[slot] === search[0];
+                keep = trial_cmp[slot] === swapped;
                 decided = keep ? trial_code[slot] : trial_code[slot] & ~(7'd1 << index);
                 if (index == 0) found[search] = decided;
             end
         end
 
-        expected = ideal_search(null_lsb, offset_lsb, 1'b0);
-        require(found[0] === expected, $sformatf("c1 expected %0d", expected));
-        expected = ideal_search(null_lsb, offset_lsb, 1'b1);
-        require(found[1] === expected, $sformatf("c2 expected %0d", expected));
-        expected = 7'(({1'b0, found[0]} + {1'b0, found[1]} + 8'd1) >> 1);
-        require(code === expected, $sformatf("mean of c1 and c2 is %0d", expected));
+        sum = '0;
+        for (search = 0; search < SEARCHES; search++) begin
+            expected = ideal_search(null_lsb + search * drift_lsb, offset_lsb, search_swapped(search));
+            require(found[search] === expected, $sformatf("c%0d expected %0d", search + 1, expected));
+            sum += 9'(found[search]);
+        end
+        expected = 7'((sum + 9'd2) >> 2);
+        require(code === expected, $sformatf("mean of c1 to c4 is %0d", expected));
 
-        residual = real'(code) - null_lsb;
-        limit = (offset_lsb == 0.0) ? 0.5 : 1.0;
+        // against the null at the middle of the calibration
+        residual = real'(code) - (null_lsb + 1.5 * drift_lsb);
+        limit = (offset_lsb == 0.0 && drift_lsb == 0.0) ? 0.5 : 1.0;
         pinned = null_lsb < 0.0 || null_lsb > 127.0;
         if (pinned) require(code === (null_lsb < 0.0 ? 7'd0 : 7'd127), "code not pinned");
         else require(residual <= limit && residual >= -limit, $sformatf("residual over %.1f", limit));
@@ -206,26 +232,29 @@ module gloss_cal_tb;
         cases++;
         if (reasons != "") failures++;
         if (measured_cycles < 0) measured_cycles = cycles;
-        $display("%s %-22s null %7.2f offset %+5.2f c1 %3d c2 %3d code %3d residual %+6.2f cycles %0d%s",
-                 reasons == "" ? "pass" : "FAIL", name, null_lsb, offset_lsb, found[0], found[1],
-                 code, residual, cycles, reasons);
+        $display("%s %-22s null %7.2f offset %+5.2f drift %+5.2f c1 %3d c2 %3d c3 %3d c4 %3d code %3d residual %+6.2f cycles %0d%s",
+                 reasons == "" ? "pass" : "FAIL", name, null_lsb, offset_lsb, drift_lsb, found[0],
+                 found[1], found[2], found[3], code, residual, cycles, reasons);
         reasons = "";
     endtask
 
     // one calibration, the plant settled first
-    task automatic calibrate(input string name, input real null_lsb, input real offset_lsb);
+    task automatic calibrate(input string name, input real null_lsb, input real offset_lsb,
+                             input real drift_lsb);
         int rise_edge;
         int latency;
         int cycles;
         int events;
+        int first_strobe;
 
         events = unknown_events;
         set_plant(null_lsb, offset_lsb);
         repeat (SETTLE_CYCLES) @(posedge clk);
+        first_strobe = strobes;
         raise_cal(rise_edge, latency);
         cal = 1'b0;
-        wait_done(rise_edge, cycles);
-        judge(name, null_lsb, offset_lsb, cycles, latency, strobes, events);
+        wait_done_drifting(rise_edge, first_strobe, null_lsb, offset_lsb, drift_lsb, cycles);
+        judge(name, null_lsb, offset_lsb, drift_lsb, cycles, latency, strobes, events);
     endtask
 
     // cal held high past cal_done, which must start nothing
@@ -252,56 +281,62 @@ module gloss_cal_tb;
             #1 quiet &= code === applied && cal_done === 1'b1 && half === 1'b0 && strobe === 1'b0;
         end
         require(quiet && strobes == last, "cal held high started a search");
-        judge(name, null_lsb, offset_lsb, cycles, latency, last, events);
+        judge(name, null_lsb, offset_lsb, 0.0, cycles, latency, last, events);
     endtask
 
     // cal raised again during a search, the null moved to null_lsb just before
     // cal_done is already low, so cal is held for the three edges the handshake allows.
     task automatic calibrate_restarted(input string name, input real first_null, input real null_lsb,
-                                       input real offset_lsb, input int move_cycle, input bit second);
+                                       input real offset_lsb, input int move_cycle, input int search);
         int rise_edge;
         int latency;
         int cycles;
         int events;
+        int first_strobe;
 
         events = unknown_events;
         set_plant(first_null, offset_lsb);
         repeat (SETTLE_CYCLES) @(posedge clk);
+        first_strobe = strobes;
         raise_cal(rise_edge, latency);
         cal = 1'b0;
         while (edges - rise_edge < move_cycle) @(posedge clk);
         set_plant(null_lsb, offset_lsb);
         repeat (SETTLE_CYCLES) @(posedge clk);
-        #1 require(half === 1'b1 && swap === second && cal_done === 1'b0,
-                   $sformatf("not in search %0d at the restart", second + 1));
+        #1 require(half === 1'b1 && swap === search_swapped(search) && cal_done === 1'b0
+                   && (strobes - first_strobe) / 7 == search,
+                   $sformatf("not in search %0d at the restart", search + 1));
         raise_cal(rise_edge, latency);
         repeat (2) @(posedge clk);
         #1 cal = 1'b0;
         wait_done(rise_edge, cycles);
-        judge(name, null_lsb, offset_lsb, cycles, 0, strobes, events);
+        judge(name, null_lsb, offset_lsb, 0.0, cycles, 0, strobes, events);
     endtask
 
-    // rst_n asserted during a search, then a calibration
+    // rst_n asserted during a search, at a strobe if at_strobe, then a calibration
     task automatic calibrate_after_reset(input string name, input real null_lsb, input real offset_lsb,
-                                         input int reset_cycle, input bit second);
+                                         input int reset_cycle, input int search, input bit at_strobe);
         int rise_edge;
         int latency;
         int cycles;
         int events;
+        int first_strobe;
         int last;
         bit cleared;
 
         events = unknown_events;
         set_plant(null_lsb, offset_lsb);
         repeat (SETTLE_CYCLES) @(posedge clk);
+        first_strobe = strobes;
         raise_cal(rise_edge, latency);
         cal = 1'b0;
-        while (edges - rise_edge < reset_cycle || (second && strobe !== 1'b1)) begin
+        while (edges - rise_edge < reset_cycle || (at_strobe && strobe !== 1'b1)) begin
             @(posedge clk);
             #1;
         end
-        require(half === 1'b1 && swap === second && (!second || strobe === 1'b1),
-                   $sformatf("not in search %0d at the reset", second + 1));
+        require(half === 1'b1 && swap === search_swapped(search) && (!at_strobe || strobe === 1'b1)
+                && (strobes - first_strobe) / 7 == search,
+                $sformatf("not in search %0d at the reset", search + 1));
 
         #29 rst_n = 1'b0;
         #1 cleared = at_reset_values();
@@ -320,7 +355,7 @@ module gloss_cal_tb;
         raise_cal(rise_edge, latency);
         cal = 1'b0;
         wait_done(rise_edge, cycles);
-        judge(name, null_lsb, offset_lsb, cycles, latency, strobes, events);
+        judge(name, null_lsb, offset_lsb, 0.0, cycles, latency, strobes, events);
     endtask
 
     string cases_path;
@@ -328,6 +363,7 @@ module gloss_cal_tb;
     string name;
     real   null_lsb;
     real   offset_lsb;
+    real   drift_lsb;
     int    fd;
     int    fields;
     int    rows;
@@ -353,35 +389,38 @@ module gloss_cal_tb;
             #1 cleared &= at_reset_values();
         end
         require(cleared && strobes == 0, "outputs left their reset values");
-        calibrate("power_up", 37.98, 0.0);
+        calibrate("power_up", 37.98, 0.0, 0.0);
 
-        // nulls and comparator offsets, each calibration started from the last one's code
+        // nulls, comparator offsets and drifts, each calibration started from the last one's code
         rows = 0;
         while ($fgets(line, fd)) begin
-            fields = $sscanf(line, "%s %f %f", name, null_lsb, offset_lsb);
+            fields = $sscanf(line, "%s %f %f %f", name, null_lsb, offset_lsb, drift_lsb);
             if (fields <= 0 || name.substr(0, 0) == "#") continue;
-            if (fields != 3) $fatal(1, "%s: unreadable line: %s", cases_path, line);
+            if (fields != 4) $fatal(1, "%s: unreadable line: %s", cases_path, line);
             rows++;
-            calibrate(name, null_lsb, offset_lsb);
+            calibrate(name, null_lsb, offset_lsb, drift_lsb);
         end
         $fclose(fd);
         if (rows == 0) $fatal(1, "%s: no cases", cases_path);
 
         // second calibration, the null moved
-        calibrate("recal_first", 20.02, 0.0);
-        calibrate("recal_second", 33.98, 0.3);
+        calibrate("recal_first", 20.02, 0.0, 0.0);
+        calibrate("recal_second", 33.98, 0.3, 0.0);
 
         // handshake
         calibrate_held("cal_held_high", 70.98, 0.0);
         calibrate_held("cal_held_high_offset", 12.02, -0.7);
 
         // restarts
-        calibrate_restarted("restart_first_search", 20.02, 90.98, 0.0, 20, 1'b0);
-        calibrate_restarted("restart_second_search", 90.98, 41.02, -0.3, 110, 1'b1);
+        calibrate_restarted("restart_first_search", 20.02, 90.98, 0.0, 20, 0);
+        calibrate_restarted("restart_second_search", 90.98, 41.02, -0.3, 110, 1);
+        calibrate_restarted("restart_third_search", 41.02, 60.98, 0.7, 220, 2);
+        calibrate_restarted("restart_fourth_search", 60.98, 17.02, -0.7, 330, 3);
 
         // resets
-        calibrate_after_reset("reset_first_search", 75.02, 0.0, 60, 1'b0);
-        calibrate_after_reset("reset_second_strobe", 25.98, 0.7, 150, 1'b1);
+        calibrate_after_reset("reset_first_search", 75.02, 0.0, 60, 0, 1'b0);
+        calibrate_after_reset("reset_second_strobe", 25.98, 0.7, 150, 1, 1'b1);
+        calibrate_after_reset("reset_fourth_strobe", 105.02, -0.3, 360, 3, 1'b1);
 
         $display("cases = %0d", cases);
         $display("calibration_cycles = %0d", measured_cycles);

@@ -39,14 +39,14 @@ def schematic(ports, devices, columns=8):
     return "\n".join(lines) + "\n"
 
 
-FEEDBACK = dict(unit_l=49.3, units=20, c2_w=5, c2_l=5)
+FEEDBACK = dict(unit_l=8.4, units=20, c2_w=11.75, c2_l=11.75)
 
 
 def feedback(q=FEEDBACK):
     devices = []
     for tag, source, summing, top in (("a", "vrect", "inp", "vref"), ("b", "vrep", "inn", "vout")):
         devices.append(("res", f"R{tag}0", {"P": source, "M": summing, "B": "vss"}, {"L": q["unit_l"]},
-                        "R1, 50 kOhm" if tag == "a" else ""))
+                        "R1, 10 kOhm, its noise gained by 20" if tag == "a" else ""))
         nodes = [summing] + [f"{summing}{k}" for k in range(1, q["units"])] + [top]
         for k in range(q["units"]):
             devices.append(("res", f"R{tag}{k + 1}", {"P": nodes[k], "M": nodes[k + 1], "B": "vss"}, {"L": q["unit_l"]},

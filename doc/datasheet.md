@@ -2,7 +2,7 @@
 
 GLOSS is an RF amplitude detector for the laser-driver output of a 2.5 Gb/s optical transmitter in SKY130. It turns the swing at the driver's tap into a DC voltage proportional to its mean square, so that BIST and power control can read the launch amplitude without a probe.
 
-The tap drives the gate of an nfet source follower (W 6.4 / L 0.7 um at 50 uA) through a 350 fF MIM capacitor. The follower shares its source node, its 5 pF hold capacitor and a 100 uA tail with one DC-only device of the same size, which makes it a type III MOS detector in saturation with M = 1 (S. Rami, "RF/Microwave/Millimeter Wave Embedded Detectors", doctoral dissertation, University of Florida, 2010, chapter 4). An identical replica branch gives the no-signal level. A difference amplifier of gain near 17 amplifies the difference of the two source nodes, and two matched followers drive vout and vrep_out. A seven-bit current DAC trims the replica gate, set by a successive-approximation controller and a StrongARM comparator, so that vout equals vrep_out with no RF.
+The tap drives the gate of an nfet source follower (W 6.4 / L 0.7 um at 50 uA) through a 350 fF MIM capacitor. The follower shares its source node, its 5 pF hold capacitor and a tail with one DC-only device of the same size, which makes it a type III MOS detector in saturation with M = 1 (S. Rami, "RF/Microwave/Millimeter Wave Embedded Detectors", doctoral dissertation, University of Florida, 2010, chapter 4). The tail carries 100 uA at 27 C and follows the channel mobility, so the overdrive that sets the square law holds nearly still over temperature. An identical replica branch gives the no-signal level. A difference amplifier of gain 13 to 18 over the corners (R2 / R1 = 200 / 10 kOhm, loaded by the source nodes) amplifies the difference of the two source nodes, and two matched followers drive vout and vrep_out. A seven-bit current DAC trims the replica gate, set by a successive-approximation controller and a StrongARM comparator, so that vout equals vrep_out with no RF.
 
 ## Ports
 
@@ -18,7 +18,7 @@ The tap drives the gate of an nfet source follower (W 6.4 / L 0.7 um at 50 uA) t
 | code[6:0] | out | offset code, held after calibration |
 | cal_done | out | high once the code is valid, low during a calibration |
 | vdd, vss | supply | analog supply and ground |
-| dvdd | supply | controller and its output buffers |
+| dvdd | supply | controller and its output drivers |
 
 ## Operating conditions
 
@@ -30,16 +30,16 @@ The tap drives the gate of an nfet source follower (W 6.4 / L 0.7 um at 50 uA) t
 | amplitude at the tap for the square law | 70 to 150 mV peak (180 mV as a stretch) |
 | reference current | 10 uA |
 | clock | 10 MHz |
-| load on vout and on vrep_out | a sampling ADC input of 1 pF, reset to ground before each 100 ns sample, once per microsecond |
+| load on vout and on vrep_out | a sampling ADC input of 1 pF, reset to ground for at least 300 ns ending 100 ns before each 100 ns sample, at most one sample every 600 ns |
 
 ## Calibration
 
-A rising edge of cal passes a three-stage synchroniser. The controller then lowers cal_done, turns on the half-LSB cell and runs two seven-bit successive-approximation searches. The second search exchanges the comparator inputs and inverts each decision, which cancels the comparator offset. The controller applies the rounded mean of the two codes, turns the half-LSB cell off and raises cal_done. Before each decision it waits for the comparator input low-pass, counted for a time constant of 300 ns, then strobes the comparator for one clock cycle.
+A rising edge of cal passes a three-stage synchroniser. The controller then lowers cal_done, turns on the half-LSB cell and runs four seven-bit successive-approximation searches. The second and third searches exchange the comparator inputs and invert each decision, which cancels the comparator offset, and the order straight, swapped, swapped, straight also cancels a slow drift of the null. The controller applies the rounded mean of the four codes, (sum + 2) / 4, turns the half-LSB cell off and raises cal_done. Averaging four searches halves the decision noise of the last bits, which the front end's own noise sets (855 to 895 uV rms at the comparator's filtered inputs, offset bench, 30 samples at ss_m20C_1v62, clean-clone run at ed9371a, extracted core). Before each decision the controller waits for the comparator input low-pass, counted for a time constant of 300 ns, then strobes the comparator for one clock cycle.
 
 | Event | Clock cycles after the first clk edge that sees cal high |
 |---|---|
 | cal_done falls | at most 3 |
-| cal_done rises, code valid | 213 (21.3 us at 10 MHz) |
+| cal_done rises, code valid | 423 (42.3 us at 10 MHz) |
 
 A new rising edge of cal during a calibration restarts it. rst_n clears the code to 64 and lowers cal_done at once.
 
@@ -52,7 +52,126 @@ A new rising edge of cal during a calibration restarts it. rst_n clears the code
 | Do not sample the ADC while cal_done is low. | each ADC kick leaves 0.5 to 1.5 LSB at the comparator, depending on where the strobe falls |
 | Read vout - vrep_out as the ADC holds it, with the load of the operating conditions. | the two followers were shown to recover from that load alike, not from a larger one |
 | Allow 500 ns after an RF level change before the ADC window closes. | settling is specified, and judged, 500 ns after a step |
-| Recalibrate after a change of supply or temperature. | the trim is found at one condition; the output moves by about 0.6 dB from -20 to 85 C |
+| Recalibrate after a change of supply, and shortly before a reading of small amplitude. | the trim is found at one condition, and the flicker noise of the front end drifts the zero between calibrations |
+
+## Results by corner
+
+The figures below come from `signoff run signoff/gloss.toml` in the clean-clone run of `.ci/run` at commit ed9371a, with the core as its extracted layout (Magic, capacitance only) and every other block as its schematic. The model rows are the real-number model fitted at each corner by the model bench of the same run.
+
+| Figure | Limit | tt_27C_1v80 | ss_m20C_1v62 | ss_85C_1v62 | ff_m20C_1v98 |
+|---|---|---|---|---|---|
+| square-law error, 70 to 150 mV peak at 2 GHz | 0.5 dB | 0.078 dB | 0.140 dB | 0.167 dB | 0.032 dB |
+| square-law error to 180 mV (stretch) | 0.5 dB | 0.078 dB | 0.140 dB | 0.167 dB | 0.040 dB |
+| square-law error of the held readings, 70 to 150 mV | | 0.020 dB | 0.029 dB | 0.028 dB | 0.024 dB |
+| output for 20 mV peak, settled | | 3.23 mV | 3.01 mV | 2.83 mV | 3.70 mV |
+| output for 70 mV peak, settled | | 40.2 mV | 37.7 mV | 35.6 mV | 46.0 mV |
+| output for 150 mV peak, settled | | 194.4 mV | 186.8 mV | 178.2 mV | 217.9 mV |
+| smallest rise between amplitudes, 0 to 180 mV | 0 mV | 3.23 mV | 3.01 mV | 2.83 mV | 3.70 mV |
+| calibrated zero over the output for 20 mV | 1 | 0.36 | 0.39 | 0.46 | 0.28 |
+| held zero over the held rise for 20 mV | 1 | 0.43 | 0.48 | 0.65 | 0.26 |
+| settling error 500 ns after 70 to 150 mV | 1 dB | 0.039 dB | 0.061 dB | 0.082 dB | see below |
+| settling error 500 ns after 150 to 70 mV | 1 dB | 0.172 dB | 0.263 dB | 0.356 dB | see below |
+| amplifier, buffer and follower phase margins | 60 deg | 107.8, 75.4, 75.7 deg | 103.5, 74.9, 75.3 deg | 111.1, 75.5, 75.9 deg | 102.0, 74.9, 75.2 deg |
+| rectifier ft | 2 GHz | 3.07 GHz | 3.81 GHz | 2.65 GHz | 3.47 GHz |
+| rectifier current | | 51.9 uA | 69.8 uA | 47.7 uA | 53.3 uA |
+| comparator low-pass time constant | 300 ns | 222 ns | 267 ns | 283 ns | 170 ns |
+| comparator decision at 1 mV overdrive | 25 ns | 4.2 ns | 11.1 ns | 6.1 ns | 2.9 ns |
+| noise of one reading (mean of four samples, 10 kHz to 1 GHz) | 1.0 mV | 0.732 mV | 0.697 mV | 0.730 mV | 0.726 mV |
+| noise of one sample, 10 kHz to 1 GHz | | 1.230 mV | 1.141 mV | 1.224 mV | 1.228 mV |
+| model against the transistors at 100 mV peak, 2 GHz | 0.3 dB | -0.038 dB | -0.041 dB | -0.046 dB | -0.044 dB |
+| model gain (GAIN) | | 14.67 | 12.99 | 14.00 | 18.13 |
+| model overdrive (VOV) | | 182 mV | 171 mV | 191 mV | 196 mV |
+| model trim step at the source node (TRIM_STEP) | | 202 uV | 252 uV | 236 uV | 144 uV |
+| one LSB at the output (GAIN times TRIM_STEP) | | 2.97 mV | 3.27 mV | 3.30 mV | 2.61 mV |
+| model output time constant (TAU_OUT) | | 147 ns | 168 ns | 187 ns | 112 ns |
+
+The settling run at ff_m20C_1v98 reads cal_done low at 48.9 us under signoff run and gives no figure, while the same deck run alone calibrates and gives 0.020 and 0.091 dB; the two rows stand pending at that corner (doc/failures.md). The rows at a single corner:
+
+| Figure | Limit | Result |
+|---|---|---|
+| residual offset after calibration over the output for 20 mV, 30 mismatch samples with decision noise, ss_m20C_1v62 | 1 | worst 0.67 (sample 13), codes 41 to 88 |
+| held residual over the held rise for 20 mV, same samples | 1 | worst 0.76 (sample 13) |
+| output offset before calibration, same samples | reported | 41.8 mV sigma |
+| decision noise at the comparator's filtered inputs, same samples | | 855 to 895 uV rms |
+| comparator input offset, 30 mismatch samples, ss_m20C_1v62 | 1.5 mV sigma | 0.90 mV sigma |
+| DAC carry step, 30 mismatch samples, ss_m20C_1v62 | 0.375 LSB at three sigma | 0.404 LSB, unmet (pending); the same samples with no mismatch give 0.0025 LSB |
+| tap input capacitance, tt_27C_1v80 | 40 fF | 37.86 fF |
+| supply current, tt_27C_1v80 | 550 uA | 430.4 uA (see below) |
+| drift from -20 to 85 C at 100 mV peak after a trim at 27 C (stretch) | 0.5 dB | 0.090 dB (84.6 mV at 27 C, 86.4 mV at -20 C, 84.8 mV at 85 C) |
+
+## Supply current
+
+The supply bench runs the analog top with the controller in d_cosim and, apart from it, the controller's synthesised netlist in sky130_fd_sc_hd cells at transistor level with a buf_2 on each output. The row is the larger of the two states (supply bench, tt_27C_1v80, clean-clone run at ed9371a).
+
+| State | Analog top, all supplies | Controller and its output cells | Total |
+|---|---|---|---|
+| detecting 100 mV peak at 2 GHz, controller idle | 425.0 uA | 3.4 uA | 428.3 uA |
+| calibrating, no RF, controller searching | 426.1 uA | 4.3 uA | 430.4 uA |
+
+## Supply rejection
+
+The noise bench also runs an AC analysis with 1 V of ripple on vdd at a fixed code (64) and no RF. The rejection is that of vout - vrep_out, the reading (clean-clone run at ed9371a, extracted core).
+
+| Corner | 1 kHz | 1 MHz | worst, at |
+|---|---|---|---|
+| tt_27C_1v80 | 66.5 dB | 36.0 dB | 29.6 dB, 4.3 MHz |
+| ss_m20C_1v62 | 60.7 dB | 33.1 dB | 29.3 dB, 2.8 MHz |
+| ss_85C_1v62 | 62.2 dB | 32.4 dB | 29.3 dB, 2.5 MHz |
+| ff_m20C_1v98 | 70.0 dB | 39.0 dB | 28.7 dB, 6.3 MHz |
+
+## Noise and averaging
+
+The noise bench runs a .noise analysis of vout - vrep_out at code 64 with no RF, the ADC inputs connected, from 100 Hz to 1 GHz. The noise of a mean of N samples 1 us apart is the output spectrum weighted by |sin(N pi f T) / (N sin(pi f T))|^2. The row counts from 10 kHz. Flicker noise below that rises with each decade, so long averages stop improving unless the zero is calibrated shortly before the reading.
+
+| Samples averaged (1 us apart) | 1 | 4 | 16 | 32 | 64 | 128 | 256 |
+|---|---|---|---|---|---|---|---|
+| rms noise, 10 kHz to 1 GHz, tt_27C_1v80 | 1.23 mV | 0.73 mV | 0.41 mV | 0.26 mV | 0.14 mV | 0.091 mV | |
+| rms noise, 100 Hz to 1 GHz, tt_27C_1v80 | | 0.94 mV | 0.72 mV | | 0.57 mV | | 0.43 mV |
+
+The figures from 10 kHz at 16 to 128 samples were computed from the noise bench's spectrum of the clean-clone run at f749eeb (the same circuit, extracted core, whose rows printed the same values), weighted by the project's averaging measurement; the other corners lie within 5% of tt_27C_1v80.
+
+## Error budget of one reading
+
+A reading is what the ADC holds, vout - vrep_out, after a calibration at the same supply and temperature. The chain's calibrations run without noise; the residual terms come from the offset bench, whose calibrations carry seeded decision noise. The terms below are the worst over the sign-off corners of the clean-clone run, in mV at the output and, in brackets, as 10 log10 of the reading over the ideal at 20 mV peak (output 2.83 mV at ss_85C_1v62) and 70 mV peak (35.6 mV).
+
+| Term | Source | Value | at 20 mV peak | at 70 mV peak |
+|---|---|---|---|---|
+| law error of the held reading | chain, held_error_db | 0.029 dB | 0.029 dB | 0.029 dB |
+| residual offset, DAC step | half an LSB with the half-LSB cell | 1.65 mV | | |
+| residual offset, comparator | cancelled by the swapped searches | 0.0 mV (comparator bench, swap residual) | | |
+| residual offset, decision noise | 0.9 mV rms at the comparator, averaged over four searches | about 0.45 mV rms | | |
+| residual offset, all three | offset, worst held residual of 30 samples, 0.76 of the held rise for 20 mV at ss_m20C_1v62 | 2.43 mV | 2.7 dB | 0.29 dB |
+| one LSB | model, GAIN times TRIM_STEP | 3.30 mV | | |
+| drift after calibration, -20 to 85 C | drift bench, tt_27C_1v80 | 0.090 dB | 0.090 dB | 0.090 dB |
+| held-reading error, ADC kick left at the end of the window | chain, held minus settled zero, ss_85C_1v62 | 0.72 mV | 1.0 dB | 0.09 dB |
+| model error | model bench | 0.046 dB | | |
+| output noise, one reading (four samples), three sigma | noise bench, 10 kHz to 1 GHz | 2.20 mV | 2.5 dB | 0.26 dB |
+| output noise, one sample, three sigma | noise bench, 10 kHz to 1 GHz | 3.69 mV | 3.6 dB | 0.43 dB |
+
+At 70 mV peak the worst residual, the three-sigma noise of one reading, the ADC kick, the drift and the law error add to 0.67 dB, and to 0.41 dB as a root sum of squares, so one reading meets 0.5 dB there except when the worst terms coincide. At 20 mV peak the residual offset and the noise are the size of the output, as the residual-offset row allows, so a reading there tells the presence of a signal rather than its level. For a level, average and calibrate shortly before: with the noise above 10 kHz, three sigma of the mean lies within 0.1 dB at 70 mV peak (0.28 mV rms) from 32 samples, and within 0.5 dB at 20 mV peak (0.115 mV rms) from 128 samples. The residual offset of a calibration is not averaged away, so 20 mV peak to 0.5 dB also needs the residual of the sample at hand, not the worst of 30, or a finer trim.
+
+## Output range and overload
+
+The held reading follows the square law up to the output swing of the vout follower, and then stops rising. The overload bench (`make crossings` on commit f749eeb, extracted core, 0.5 GHz, after calibration) stepped the tap from 150 to 700 mV peak.
+
+| Amplitude at the tap | 150 | 200 | 250 | 300 | 400 | 500 | 600 | 700 mV peak |
+|---|---|---|---|---|---|---|---|---|
+| held reading, ss_m20C_1v62 | 189.8 | 335.8 | 396.8 | 402.6 | 402.5 | 403.0 | 403.1 | 403.0 mV |
+| held reading, tt_27C_1v80 | 195.5 | 350.2 | 544.7 | 663.6 | 670.6 | 672.1 | 672.5 | 672.4 mV |
+
+The reading is clipped near 0.40 V at ss_m20C_1v62 and near 0.67 V at tt_27C_1v80, where vout reaches 0.71 and 1.00 V. Past the clip vout keeps rising by under 3 mV, but vrep_out also rises with the RF that reaches the replica (6 mV at ss_m20C_1v62 and 9 mV at tt_27C_1v80 from 0 to 700 mV peak), so the reading falls by up to 0.12 mV between the highest amplitudes. The second invariant (the output never falls as amplitude rises) therefore holds for vout but not for vout - vrep_out above the clip, by 0.12 mV; this stands as an open finding in doc/crossings.md. Below the clip, over 0 to 180 mV peak, the reading rises at every step at every corner.
+
+## Curves
+
+![Square law and its error, by corner](gloss_law.png)
+
+![Held reading after a step up and down](gloss_settle.png)
+
+The ff_m20C_1v98 curves of the settling figure come from its run that read cal_done low, so they hold code 64 instead of a calibrated code.
+
+![Residual offset of the 30 mismatch samples](gloss_offset.png)
+
+![Output across the band](gloss_band.png)
 
 ## Model
 

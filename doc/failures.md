@@ -118,4 +118,56 @@ The supply bench was to run the synthesised controller (about 180 sky130_fd_sc_h
 2. The cell netlist alone, with its clock and a square wave on cmp, took 3.4 to 3.7 minutes for 4 us at reltol 1e-5 (with or without KLU) and 2.2 minutes at reltol 1e-4, so the 28 us of a calibration alone would cost 16 to 26 minutes. It drew 3.0 uA from dvdd, averaged over the microsecond from 3 to 4 us of a calibration.
 3. The cell netlist alone beside a 2 GHz source on 1 pF had not finished 3 us after 50 minutes (reltol 1e-5, device bypass on or off), because the drive sets the time points of the whole matrix.
 
-The kit's BSIM4 cells cost about 60 ms a time point for the netlist, and a whole-circuit bench needs tens of thousands of points. CI must stay under 180 CPU-minutes, so the supply bench keeps d_cosim, and its controller current stays a pending row with the 3.0 uA of the scratch run beside the architecture's budget of 30 uA.
+The kit's BSIM4 cells cost about 60 ms a time point for the netlist, and a whole-circuit bench needs tens of thousands of points. The supply bench therefore runs the two apart. The analog top keeps d_cosim, and the cell netlist runs alone with no RF beside it, for five idle clock cycles and the first 20 cycles of a search, in about 3 CPU-minutes at reltol 1e-4. At tt_27C_1v80 it draws 3.4 uA idle and 4.3 uA searching (supply bench).
+
+## Cell-netlist deck held to a 1 ns step
+
+The first deck of the controller's cell netlist alone ran `tran 1n 4.5u` and took 7 minutes at tt_27C_1v80. ngspice caps its step at the smaller of tstep and a fiftieth of the span, so the 1 ns tstep forced at least 4,500 points, although the cells are quiet between clock edges. With a 10 ns tstep the same deck took 4 minutes, and the idle and search currents moved by 1.1% and 0.5%. At reltol 1e-5 they came out 1.1% and 1.4% lower again in twice the time, so the deck keeps the header's 1e-4.
+
+## Measures printed twice
+
+A `meas ... when` prints "name = value" with nothing after it, and the supply decks then echoed the same name. A parser that refuses a repeated name refused every run. The supply decks' own lines now start with "measure", and only those are read.
+
+## Controller bench cases placed near a decision point
+
+The first drift cases of the four-search controller bench put the null of a search 0.05 LSB from a code boundary. A constant null of 30.45 came out as code 31 in every search, where an ideal comparator gives 30, because the decision waits by design leave up to a quarter LSB of the earlier steps' tails at the comparator input. The bench expects exact codes, so every search's null now sits at least 0.33 LSB from a boundary.
+
+## Reading noise over its budget
+
+The noise bench (extracted core) gave 1.017 mV rms for one reading (the mean of four samples 1 us apart) at tt_27C_1v80, 0.924 mV at ss_m20C_1v62, 1.017 mV at ss_85C_1v62 and 1.018 mV at ff_m20C_1v98, and 1.84 mV for one sample, against the reading's budget of 1.0 mV. The feedback network (R1 of 55 kOhm and R2 of 1.1 MOhm) gave 40% of the power, the four detector devices about 33% (mostly flicker), the two gate-bias resistors Rg 8% and the op-amp's mirror 7%. The first attempt cut R1 to one 8.4 um unit of res_high_po_0p35 (10.0 kOhm, R2 200 kOhm, C2 11.75 um square to keep R2 C2) and Rg to the same length (10.0 kOhm). The reading then carries 0.736, 0.691, 0.738 and 0.729 mV at the same four corners (1.14 to 1.24 mV for one sample). The tap reads 37.7 fF at tt_27C_1v80 against 35.3 fF before, the three loops keep 74.7 deg or more, and the core's DRC and LVS pass. The output band was left as it was, because the reading met its budget with 26% to spare without the slower falling step that a 2 MHz band costs. R1 now loads the source nodes, so the rise for 20 mV peak fell from 3.7 to 3.2 mV at tt_27C_1v80 (chain bench).
+
+## Decision noise of the mean instead of the spread
+
+The first seeded source was written `trrandom(2 137.3n 4.0123u 0 {decision_sigma})`. In ngspice the fourth argument of a Gaussian trrandom is its standard deviation and the fifth its mean, so the source was a constant equal to the intended sigma. An RC check caught it (the transient's rms equalled sigma to six digits). The sigma now comes first. The same check showed that the first sizing, which took the held values' density as flat, left the injected noise 7.5% low with 137.3 ns steps through a 250 ns low-pass. The sizing now weights the injection's gain by sinc^2(pi f T) of the held steps, and the check agrees within 1.3%.
+
+## .noise and the controller in one ngspice run
+
+The offset bench was to size its decision noise with a .noise run in the same deck, then change the source with alterparam, reset and run the transient, as an RC deck does. With the controller in d_cosim the transient's controller never ran (code 0, cal_done low). Icarus's libvvp runs once a process, and d_cosim starts it again for every analysis, so the op and the .noise run used it up ("This VVP simulation has already run and can not be reused"). Leaving the controller out of the first pass with .if failed too: any .if in a deck with the kit's model files, even `.if (1 == 1)`, left the kit's parameters undefined in ngspice 45. The offset bench is therefore a command bench that runs two decks from the same header and netlist, so the same corner and mismatch sample: the .noise deck of the front end at code 64 with the half-LSB cell on, then the whole circuit with the sized source.
+
+## Controller output cells slowed every whole-circuit bench
+
+With four searches and decision noise, one offset run took 111 s at tt_27C_1v80 and the 30 samples at ss_m20C_1v62 about 93 CPU-minutes, so CI would have passed its budget. The controller's 18 outputs (the seven DAC bits, half, swap, strobe, cal_done and the seven code ports) each went through a transistor-level sky130_fd_sc_hd__buf_2, 108 BSIM4 devices against 183 in the front end's cells. With the cells replaced by bridges the same run took 62 s. The outputs now leave through bridges with 100 ps edges, and the ten that drive the front end through 1 kOhm, about the output resistance of a buf_2. A bridge straight onto the DAC switch gates stopped the offset run at tt_27C_1v80 with "timestep too small" at a clock edge 20.35 us into the run. The cells' current is still counted, from the controller's cell netlist in the supply bench, which loads each output with a buf_2 on dvdd.
+
+## Drift over temperature, three attempts
+
+With a fixed tail current the detector's overdrive rose from 163 to 231 mV between -20 and 85 C, and the drift bench gave 0.631 dB at tt_27C_1v80 (extracted core, R1 at 10 kOhm), against the stretch row's 0.5 dB. Three attempts were recorded, each on the drift bench at tt_27C_1v80 with the extracted core.
+
+1. A gain that rises with temperature, from three res_iso_pw units in each R2 (W 2.65 um, L 24.28 um, body at vdd), each worth four poly units, for their +0.35 %/K against +0.05 %/K for res_high_po. The bench gave no value. The calibration found code 48 instead of 64, the node voltages along R2 went up and down, and the -20 C transient stopped with "Timestep too small". The kit's res_iso_pw in ngspice 45 is a voltage-dependent resistor beside two junction diodes, and with the diodes its terminal currents do not balance: one device with 20 mV across it took -1.91 uA at one end and -0.048 uA at the other, while a copy without the diodes behaved. The model also makes no thermal noise.
+2. The same with eight res_generic_nd segments in each R2 (W 0.5 um, L 100 um, 23.2 kOhm each), so that the gain rises by about 0.095 %/K over the poly of R1. The bench gave 0.423 dB (+0.423 dB at -20 C, -0.392 dB at 85 C), met by 0.08 dB, with about 250 fF of junction capacitance along R2 and a gain ratio that moves with the resistor corner.
+3. A tail current that follows mobility. The tails take their gate from a bias net of their own (vbt): a 10 uA copy of the pfet mirror feeds R_ov (res_high_po, about 10 kOhm) on top of M_ov, a tail-sized diode in weak inversion, so the tail gates sit a fixed 0.11 V above a node near threshold. The tails carry 121, 100 and 82.5 uA at -20, 27 and 85 C (schematic operating point), and the overdrive moves only from 182 to 209 mV. The bench gives 0.090 dB (+0.090 dB at -20 C, +0.010 dB at 85 C). The branch adds 10.8 uA. This attempt is kept. At ss_m20C_1v62 the tails carry about 139 uA, and vrect at code 0 falls from 0.333 to 0.299 V, because the VG diode still runs at a fixed current.
+
+## DAC carry row moved by the core's new devices
+
+The clean-clone run after the tail bias was added gave 0.404 LSB for the DAC carry row (mean plus three sigma of 30 samples at ss_m20C_1v62) against 0.375, where the run before it gave 0.239 LSB. The DAC is unchanged. The DAC bench places the core ahead of the DAC, so the core's new devices shift the mismatch draws that the DAC's devices receive, and the 30 samples are a new draw. With the DAC placed ahead of the core in a scratch copy of the bench, the same circuit gave 0.324 LSB. The three draws put the row's figure between 0.24 and 0.40 LSB, so the DAC's elements leave too little matching margin for the row to hold whatever the draw. The row stays pending until the elements are enlarged.
+
+## Reading that falls past the output clip
+
+The overload bench of the crossings (0.5 GHz, after calibration) stepped the tap from 150 to 700 mV peak at ss_m20C_1v62 and tt_27C_1v80. The held reading clips near 0.40 and 0.67 V, where the vout follower reaches the top of its range, and then falls by 0.121 and 0.124 mV between the top levels, because vrep_out keeps rising with the RF that reaches the replica (6.0 and 9.2 mV from 0 to 700 mV peak) while vout has stopped. vout never falls. The path from the tap to the replica has not been traced, and the crossings row stays open.
+
+## Settling run that lost its calibration under signoff run
+
+In the clean-clone run of commit f749eeb, the settling bench at ff_m20C_1v98 read cal_done low at 48.9 us, 1.7 us after the calibration ends, and its levels sat about 1% away from those of a calibrated run. A second clean-clone run (commit ed9371a), with nothing else on the machine, gave the same figures to every digit. The same run.sp, run by hand with ngspice in the same run folder, and the same bench through signoff sim, with HOME set or empty, read cal_done high and gave 0.020 and 0.091 dB. The netlists and the controller image of the two are the same. The chain at the same corner calibrates in both. The cause has not been found, and the two settling rows stay pending at that corner.
+
+## Tail bias at the crossed resistor corners
+
+The crossings run after the tail bias was added (make crossings, blocks) put 93.5 uA in each detector device and 597 uA on the supply at ff_m20C_1v98_rc_high, and 29 uA with a rectifier ft of 2.07 GHz at ss_85C_1v62_rc_low. The tail gates sit iref times R_ov above a diode near threshold, so a high resistor with fast devices raises the overdrive of the tails well past its typical value, and a low resistor with slow devices lowers it. The sign-off corners pair the resistor with the device in the direction where the two partly cancel (69.8 uA at ss_m20C_1v62, 53.3 uA at ff_m20C_1v98). The bias needs a reference that tracks the devices, or less of its drive from R_ov; this stands open in the pending list.
