@@ -4,8 +4,8 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from schlib import Sch  # noqa: E402
 
-WE, LE = 0.8, 17
-STACK = 3
+WE, LE = 1.0, 17
+STACK = 4
 s = Sch(os.path.basename(__file__))
 for i, p in enumerate(['vdd', 'vss', 'ib', 'vg', 'vgr', 'vgd', 'b0', 'b1', 'b2', 'b3', 'b4', 'b5', 'b6', 'half']):
     s.port(-400, -1200 + 40 * i, p)
@@ -31,12 +31,12 @@ def element(name, drain, gate, x, y, copies=1, w=WE, lengths=None):
 
 # diode
 y = 600
-s.text(-100, y - 600, 'element: three 0.8/17 nfets in series, 40.8 um2 at about 0.4 V overdrive, so that 320 nA (8 lsb) mismatches by about 0.4 percent')
-s.text(-100, y - 560, 'one 0.8/17 device mismatched by 1 percent, and four in series took past 5 us to settle after the supply ramp')
+s.text(-100, y - 600, 'element: four 1.0/17 nfets in series, 68 um2, so that 320 nA (8 lsb) mismatches by about 0.25 percent; three 0.8/17 (40.8 um2) left the carry row at 0.40 lsb')
+s.text(-100, y - 560, 'one 0.8/17 device mismatched by 1 percent; lengths stop at 17 below the kit bin limit of 20, and the bias settles to 0.01 lsb 6 us after the supply ramp at ss_m20C_1v62')
 s.text(-100, y - 520, 'the copies of an element are one instance with mult; the kit scales its mismatch draw by 1/sqrt(mult), right for the sum a bit carries')
-s.text(-100, y - 480, 'diode: 15 elements and a copy of five 0.8/18 nfets, so 5 uA gives 320 nA per element')
+s.text(-100, y - 480, 'diode: 15 elements and a copy of six 1.0/20 nfets, so 5 uA gives 320 nA per element')
 element('MD', 'ib', 'ib', 0, y, copies=15)
-element('MDN', 'ib', 'ib', 160, y, lengths=[18] * 5)
+element('MDN', 'ib', 'ib', 160, y, lengths=[20] * 6)
 
 # bits 3 to 6 and the half-scale sink
 y0 = 1500
@@ -51,8 +51,8 @@ s.text(x, y0 - 300, 'half-scale: eight elements like bit 6, always on')
 y1 = 2400
 s.text(-100, y1 - 340, 'bits 0 to 2 and the half lsb: one element split sixteen ways by common-gate nfets, 20 nA each')
 s.text(-100, y1 - 300, 'splitter at 4/4 in weak inversion, so its source sits about 0.6 V below vg and the feed element stays in saturation')
-s.text(-100, y1 - 260, 'feed: top device 16.75 long, since its drain sits about 0.6 V below those of the other elements and loses 0.5 percent to output conductance')
-element('MF', 'split', 'ib', 0, y1, lengths=[17, 17, 16.75])
+s.text(-100, y1 - 260, 'feed: top device 16.65 long, since its drain sits about 0.6 V below those of the other elements and loses 0.5 percent to output conductance')
+element('MF', 'split', 'ib', 0, y1, lengths=[17, 17, 17, 16.65])
 x = 160
 for name, drain, copies in [('MS0', 'd0', 2), ('MS1', 'd1', 4), ('MS2', 'd2', 8), ('MSHL', 'dl', 1), ('MSX', 'vg', 1)]:
     mos('nfet', name, x, y1 - 200, drain, 'vg', 'split', 4, 4, copies)

@@ -158,7 +158,9 @@ With a fixed tail current the detector's overdrive rose from 163 to 231 mV betwe
 
 ## DAC carry row moved by the core's new devices
 
-The clean-clone run after the tail bias was added gave 0.404 LSB for the DAC carry row (mean plus three sigma of 30 samples at ss_m20C_1v62) against 0.375, where the run before it gave 0.239 LSB. The DAC is unchanged. The DAC bench places the core ahead of the DAC, so the core's new devices shift the mismatch draws that the DAC's devices receive, and the 30 samples are a new draw. With the DAC placed ahead of the core in a scratch copy of the bench, the same circuit gave 0.324 LSB. The three draws put the row's figure between 0.24 and 0.40 LSB, so the DAC's elements leave too little matching margin for the row to hold whatever the draw. The row stays pending until the elements are enlarged.
+The clean-clone run after the tail bias was added gave 0.404 LSB for the DAC carry row (mean plus three sigma of 30 samples at ss_m20C_1v62) against 0.375, where the run before it gave 0.239 LSB. The DAC is unchanged. The DAC bench places the core ahead of the DAC, so the core's new devices shift the mismatch draws that the DAC's devices receive, and the 30 samples are a new draw. With the DAC placed ahead of the core in a scratch copy of the bench, the same circuit gave 0.324 LSB. The three draws put the row's figure between 0.24 and 0.40 LSB, so the DAC's elements leave too little matching margin for the row to hold whatever the draw.
+
+Attempt 1 enlarged each element from three 0.8/17 nfets in series (40.8 um2) to four 1.0/17 nfets (68 um2), with the same ratio of width to total length within a few percent, since the kit's bins stop at a length of 20 um. The diode's sixteenth element became six 1.0/20 devices, and the top device of the split feed went from 16.75 to 16.65 um, which brought the step error with no mismatch back from 0.0129 to 0.0033 LSB at tt_27C_1v80. The DAC bench (signoff sim, 30 samples at ss_m20C_1v62, schematic) gave 0.218 LSB against 0.375, with a sigma of 0.081 LSB at the 63 to 64 carry against 0.166 before. A scratch transient of the DAC bench from the supply ramp, at the same corner, put the output within 0.54 LSB of its final value at 5 us and within 0.012 LSB at 7 us, when the first search starts. The planted fault in bit 5 was redrawn on the new stack and gives 2.4 LSB.
 
 ## Reading that falls past the output clip
 
