@@ -40,9 +40,9 @@ layout-png: build/layout/gloss_core.gds
 
 rtl: build/rtl/gloss_cal.vvp
 
-build/rtl/gloss_cal.vvp: rtl/gloss_cal.sv
+build/rtl/gloss_cal.vvp: rtl/gloss_cal.sv spice/gloss_cal_cosim.sv
 	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -s gloss_cal_cosim -o $@ $^
 
 # the controller in the kit's cells at transistor level, for the supply bench
 HD_REF   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd

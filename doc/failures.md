@@ -168,7 +168,7 @@ The overload bench of the crossings (0.5 GHz, after calibration) stepped the tap
 
 ## Settling run that lost its calibration under signoff run
 
-In the clean-clone run of commit f749eeb, the settling bench at ff_m20C_1v98 read cal_done low at 48.9 us, 1.7 us after the calibration ends, and its levels sat about 1% away from those of a calibrated run. A second clean-clone run (commit ed9371a), with nothing else on the machine, gave the same figures to every digit. The same run.sp, run by hand with ngspice in the same run folder, and the same bench through signoff sim, with HOME set or empty, read cal_done high and gave 0.020 and 0.091 dB. The netlists and the controller image of the two are the same. The chain at the same corner calibrates in both. The cause has not been found, and the two settling rows stay pending at that corner.
+In the clean-clone runs of commits f749eeb and ed9371a, the settling bench at ff_m20C_1v98 read cal_done low at 48.9 us, 1.7 us after the calibration ends, and its levels sat about 1% away from those of a calibrated run; a later `signoff run --only spec` lost ss_85C_1v62 as well. The same deck run by hand calibrated, except when it was started with exactly the command line that signoff uses, in a folder whose path had the same length: the outcome followed the layout of the process's heap, not the circuit. Valgrind on a short run of the deck reported conditional jumps on uninitialised heap memory inside d_cosim, allocated by its event storage at initialisation. d_cosim sets its output nodes low at start but leaves the rotating storage of its last output values unwritten, and compares each new output of the controller with that storage, so a first change whose stale bytes happen to equal the new value is never passed on. cal_done changes once per calibration, so a dropped rise never recovers. The controller now runs in d_cosim inside a wrapper (spice/gloss_cal_cosim.sv) that drives every output high and then low in the first 3 ns, while the supplies are still near zero, before the controller's own outputs pass. Valgrind then reports one uninitialised compare for each of the 11 outputs at the first of those steps and none after it (3 us run, against 21 spread over the first outputs before), and the failing command line in the failing folder calibrates and gives the same levels as the runs by hand.
 
 ## Tail bias at the crossed resistor corners
 
