@@ -22,15 +22,16 @@ schematics:
 	$(PYTHON) xschem/generators/gloss_dac.py
 	$(PYTHON) xschem/generators/gloss_feedback.py
 
-# the core's layout, drawn by the kit's device generators in magic
+# each block's layout, drawn by the kit's device generators in magic from layout/BLOCK.tcl
 # magic exits 0 after a script error, so the gds is removed first and checked after
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/gloss_*.tcl))
 
 .PHONY: layout layout-png
 
-layout: build/layout/gloss_core.gds
+layout: $(LAYOUTS)
 
-build/layout/gloss_core.gds: layout/gloss_core.tcl
+build/layout/%.gds: layout/%.tcl layout/paint.tcl
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
@@ -73,8 +74,7 @@ test: all controller-test
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	signoff run signoff/gloss.toml
-	signoff run signoff/gloss_core.toml
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
 clean:
 	rm -rf build
