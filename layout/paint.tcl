@@ -21,7 +21,7 @@ proc via3 {x y} {square m3 $x $y 0.25; square m4 $x $y 0.25; square via3 $x $y 0
 
 # a port label on metal, numbered in the schematic's order
 proc port_label {net layer x y index} {
-    box values [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    box values [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     label $net FreeSans 0.5 0 0 0 c $layer
     port make $index
 }
