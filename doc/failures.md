@@ -173,3 +173,11 @@ In the clean-clone runs of commits f749eeb and ed9371a, the settling bench at ff
 ## Tail bias at the crossed resistor corners
 
 The crossings run after the tail bias was added (make crossings, blocks) put 93.5 uA in each detector device and 597 uA on the supply at ff_m20C_1v98_rc_high, and 29 uA with a rectifier ft of 2.07 GHz at ss_85C_1v62_rc_low. The tail gates sit iref times R_ov above a diode near threshold, so a high resistor with fast devices raises the overdrive of the tails well past its typical value, and a low resistor with slow devices lowers it. The sign-off corners pair the resistor with the device in the direction where the two partly cancel (69.8 uA at ss_m20C_1v62, 53.3 uA at ff_m20C_1v98). The bias needs a reference that tracks the devices, or less of its drive from R_ov; this stands open in the pending list.
+
+## Port label off its wire
+
+The first drawn feedback network failed LVS with vrect and vrep each missing a resistor end. Their labels were placed with a 0.4 um box on 0.3 um wide metal 2, and Magic clipped each label to the strip of the box below the wire, where no metal lies, so each port became a net of its own. The shared label procedure now places a 0.2 um box, which fits every wire the block scripts draw.
+
+## Drawn trim DAC
+
+A copy of a DAC element is one schematic instance with mult, so the inner nodes of its four-device stack are common to every copy, and stacks drawn apart failed LVS. Each element's three inner nodes are joined across its copies on metal 2 tracks between the gate bars, which keeps the schematic and its planted fault unchanged. Three DRC findings followed: a 0.38 um via landing on a minimum pfet came within 0.135 um of the other source or drain stub (met1.2), and is now 0.32 um wide; the 80 um tall array left the middle of its columns more than 15 um from the substrate ring (LU.2), so tap strips now sit in the gaps between the gate bars; and the ring's contact strips overlapped at its corners (licon.2), so the horizontal ones end 0.8 um short.
