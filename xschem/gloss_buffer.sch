@@ -20,7 +20,7 @@ N -200 300 250 300 {lab=vss}
 N 250 300 280 300 {lab=vss}
 N 280 300 480 300 {lab=vss}
 N 480 300 510 300 {lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -300 0 1 {name=M0 L=1 W=40 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 100 -300 0 1 {name=M0 L=1 W=40 nf=1 mult=1
 ad="expr('int((@nf + 1) / 2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2) / 2) * @W / @nf * 0.29')"
 pd="expr('2 * int((@nf + 1) / 2) * (@W / @nf + 0.29)')"
@@ -38,7 +38,7 @@ N 80 -240 140 -240 {lab=ib}
 N 140 -240 140 -300 {lab=ib}
 N 120 -300 140 -300 {lab=ib}
 N 140 -300 240 -300 {lab=ib}
-C {sky130_fd_pr/pfet_01v8.sym} 260 -300 0 0 {name=M5 L=1 W=80 nf=8 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 260 -300 0 0 {name=M5 L=1 W=80 nf=2 mult=1
 ad="expr('int((@nf + 1) / 2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2) / 2) * @W / @nf * 0.29')"
 pd="expr('2 * int((@nf + 1) / 2) * (@W / @nf + 0.29)')"
@@ -50,7 +50,7 @@ N 280 -330 280 -400 {lab=vdd}
 N 280 -300 310 -300 {lab=vdd}
 N 310 -300 310 -400 {lab=vdd}
 N 280 -270 280 -180 {lab=tail}
-C {sky130_fd_pr/pfet_01v8.sym} 260 -100 0 0 {name=M1 L=0.5 W=120 nf=12 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 260 -100 0 0 {name=M1 L=0.5 W=120 nf=2 mult=1
 ad=17.4
 as=20.3
 pd=123.5
@@ -59,7 +59,7 @@ nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {wide and short, in weak
 inversion at 0.3 V input,
 n-wells tied to the tail} 60 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -100 0 1 {name=M2 L=0.5 W=120 nf=12 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 500 -100 0 1 {name=M2 L=0.5 W=120 nf=2 mult=1
 ad=17.4
 as=20.3
 pd=123.5
@@ -76,14 +76,14 @@ N 280 -100 310 -100 {lab=tail}
 N 310 -100 310 -180 {lab=tail}
 N 480 -100 450 -100 {lab=tail}
 N 450 -100 450 -180 {lab=tail}
-C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 1 {name=M3 L=6 W=8 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 1 {name=M3 L=6 W=8 nf=2 mult=1
 ad="expr('int((@nf + 1) / 2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2) / 2) * @W / @nf * 0.29')"
 pd="expr('2 * int((@nf + 1) / 2) * (@W / @nf + 0.29)')"
 ps="expr('2 * int((@nf + 2) / 2) * (@W / @nf + 0.29)')"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {long load for gain} 100 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 100 0 0 {name=M4 L=6 W=8 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 460 100 0 0 {name=M4 L=6 W=8 nf=2 mult=1
 ad="expr('int((@nf + 1) / 2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2) / 2) * @W / @nf * 0.29')"
 pd="expr('2 * int((@nf + 1) / 2) * (@W / @nf + 0.29)')"

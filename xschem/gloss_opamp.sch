@@ -25,7 +25,7 @@ N 280 300 480 300 {lab=vss}
 N 480 300 510 300 {lab=vss}
 N 510 300 840 300 {lab=vss}
 N 840 300 870 300 {lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -300 0 1 {name=M0 L=1 W=40 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 100 -300 0 1 {name=M0 L=1 W=40 nf=1 mult=1
 ad="expr('int((@nf + 1) / 2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2) / 2) * @W / @nf * 0.29')"
 pd="expr('2 * int((@nf + 1) / 2) * (@W / @nf + 0.29)')"
@@ -43,7 +43,7 @@ N 80 -240 140 -240 {lab=ib}
 N 140 -240 140 -300 {lab=ib}
 N 120 -300 140 -300 {lab=ib}
 N 140 -300 240 -300 {lab=ib}
-C {sky130_fd_pr/pfet_01v8.sym} 260 -300 0 0 {name=M7 L=1 W=120 nf=12 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 260 -300 0 0 {name=M7 L=1 W=120 nf=3 mult=1
 ad=17.4
 as=20.3
 pd=123.5
@@ -55,7 +55,7 @@ N 280 -330 280 -400 {lab=vdd}
 N 280 -300 310 -300 {lab=vdd}
 N 310 -300 310 -400 {lab=vdd}
 N 280 -270 280 -180 {lab=tail}
-C {sky130_fd_pr/pfet_01v8.sym} 260 -100 0 0 {name=M1 L=0.5 W=240 nf=24 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 260 -100 0 0 {name=M1 L=0.5 W=240 nf=4 mult=1
 ad=34.8
 as=37.7
 pd=247
@@ -64,7 +64,7 @@ nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {wide and short, in weak
 inversion, so vsg fits
 at 0.3 V input} 60 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -100 0 1 {name=M2 L=0.5 W=240 nf=24 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 500 -100 0 1 {name=M2 L=0.5 W=240 nf=4 mult=1
 ad=34.8
 as=37.7
 pd=247
@@ -84,7 +84,7 @@ N 280 -100 310 -100 {lab=tail}
 N 310 -100 310 -180 {lab=tail}
 N 480 -100 450 -100 {lab=tail}
 N 450 -100 450 -180 {lab=tail}
-C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 1 {name=M3 L=4 W=12 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 1 {name=M3 L=4 W=12 nf=2 mult=1
 ad="expr('int((@nf + 1) / 2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2) / 2) * @W / @nf * 0.29')"
 pd="expr('2 * int((@nf + 1) / 2) * (@W / @nf + 0.29)')"
@@ -92,7 +92,7 @@ ps="expr('2 * int((@nf + 2) / 2) * (@W / @nf + 0.29)')"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {long load, small
 share of the offset} 100 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 100 0 0 {name=M4 L=4 W=12 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 460 100 0 0 {name=M4 L=4 W=12 nf=2 mult=1
 ad="expr('int((@nf + 1) / 2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2) / 2) * @W / @nf * 0.29')"
 pd="expr('2 * int((@nf + 1) / 2) * (@W / @nf + 0.29)')"
@@ -114,7 +114,7 @@ N 250 100 250 300 {lab=vss}
 N 480 130 480 300 {lab=vss}
 N 480 100 510 100 {lab=vss}
 N 510 100 510 300 {lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 820 100 0 0 {name=M5 L=4 W=32 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 820 100 0 0 {name=M5 L=4 W=32 nf=2 mult=1
 ad="expr('int((@nf + 1) / 2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2) / 2) * @W / @nf * 0.29')"
 pd="expr('2 * int((@nf + 1) / 2) * (@W / @nf + 0.29)')"
@@ -128,7 +128,7 @@ N 640 100 800 100 {lab=first}
 N 840 130 840 300 {lab=vss}
 N 840 100 870 100 {lab=vss}
 N 870 100 870 300 {lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 820 -100 0 0 {name=M6 L=1 W=160 nf=16 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 820 -100 0 0 {name=M6 L=1 W=160 nf=4 mult=1
 ad=23.2
 as=26.1
 pd=164.6

@@ -181,3 +181,7 @@ The first drawn feedback network failed LVS with vrect and vrep each missing a r
 ## Drawn trim DAC
 
 A copy of a DAC element is one schematic instance with mult, so the inner nodes of its four-device stack are common to every copy, and stacks drawn apart failed LVS. Each element's three inner nodes are joined across its copies on metal 2 tracks between the gate bars, which keeps the schematic and its planted fault unchanged. Three DRC findings followed: a 0.38 um via landing on a minimum pfet came within 0.135 um of the other source or drain stub (met1.2), and is now 0.32 um wide; the 80 um tall array left the middle of its columns more than 15 um from the substrate ring (LU.2), so tap strips now sit in the gaps between the gate bars; and the ring's contact strips overlapped at its corners (licon.2), so the horizontal ones end 0.8 um short.
+
+## Drawn op-amp and followers
+
+The op-amp's first layout had 18 metal 1 spacing errors in Magic (2 in KLayout): a mirror gate riser landed at the same x as a drain stub of the pair coming down from the row above, and both reached the middle of one channel 0.1 um apart. Each gate riser now lands at the point of its gate pad farthest from other nets' stubs in that channel. The followers were first drawn with two 30 um pair fingers a side; single 60 um fingers take four fewer devices into every whole-circuit run for 31% more area (4,042 um2).
