@@ -17,7 +17,6 @@ T {strongarm} 2160 -800 0 0 0.4 0.4 {}
 T {clock and swap drivers} -100 200 0 0 0.4 0.4 {}
 T {set-reset latch} 720 200 0 0 0.4 0.4 {}
 T {output} 1920 200 0 0 0.4 0.4 {}
-T {estimated wiring, alike on both sides} 2160 620 0 0 0.3 0.3 {}
 N -200 -700 2330 -700 {lab=vdd}
 N 2330 -700 2360 -700 {lab=vdd}
 N -200 0 -20 0 {lab=vss}
@@ -28,17 +27,18 @@ N 2060 0 2160 0 {lab=vss}
 N 2160 0 2500 0 {lab=vss}
 N 2500 0 2600 0 {lab=vss}
 N 2600 0 2720 0 {lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 -170 0 0 {name=R1 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {100 um, so that the
-low-pass is 283 ns at
-ss_85C_1v62 with res and
-cap high, under the 300
-ns wait (107 um gave 301)} -190 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 -170 0 0 {name=R1 L=93 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {93 um, so that the
+extracted low-pass is
+284 ns at ss_85C_1v62
+with res and cap high,
+under the 300 ns wait
+(100 um gave 305)} -190 -150 0 0 0.2 0.2 {}
 N -200 -200 0 -200 {lab=inp}
 N -20 -170 -20 0 {lab=vss}
 N 0 -140 0 -120 {lab=fp}
 N 0 -120 160 -120 {lab=fp}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 -450 0 0 {name=R2 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 -450 0 0 {name=R2 L=93 model=res_high_po_0p35 spiceprefix=X mult=1}
 T {equal to R1} -180 -430 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 -450 0 0 {name=l1 sig_type=std_logic lab=vss}
 N -200 -480 0 -480 {lab=inn}
@@ -46,10 +46,11 @@ N 0 -420 0 -400 {lab=fn}
 N 0 -400 160 -400 {lab=fn}
 N 160 -400 300 -400 {lab=fn}
 N 300 -400 300 -160 {lab=fn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 160 -90 0 0 {name=C1 model=cap_mim_m3_1 W=31.6 L=31.6 MF=1 spiceprefix=X}
-T {2 pF} 180 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 -90 0 0 {name=C1 model=cap_mim_m3_1 W=22.34 L=22.34 MF=2 spiceprefix=X}
+T {2 pF in two units, the kit's
+largest MIM being 30 um square} 180 -50 0 0 0.2 0.2 {}
 N 160 -60 160 0 {lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 160 -370 0 0 {name=C2 model=cap_mim_m3_1 W=31.6 L=31.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 -370 0 0 {name=C2 model=cap_mim_m3_1 W=22.34 L=22.34 MF=2 spiceprefix=X}
 T {equal to C1} 180 -320 0 0 0.2 0.2 {}
 C {lab_pin.sym} 160 -340 0 1 {name=l2 sig_type=std_logic lab=vss}
 N 300 -160 540 -160 {lab=fn}
@@ -233,7 +234,7 @@ N 2160 -540 2330 -540 {lab=tail}
 N 2330 -540 2500 -540 {lab=tail}
 N 2160 -540 2160 -450 {lab=tail}
 N 2500 -540 2500 -450 {lab=tail}
-C {sky130_fd_pr/pfet_01v8.sym} 2140 -420 0 0 {name=M1 L=1.2 W=80 nf=16 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2140 -420 0 0 {name=M1 L=1.2 W=80 nf=2 mult=1
 ad="expr('int((@nf + 1) / 2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2) / 2) * @W / @nf * 0.29')"
 pd="expr('2 * int((@nf + 1) / 2) * (@W / @nf + 0.29)')"
@@ -245,7 +246,7 @@ sigma (30 samples at
 ss_m20C_1v62)} 1820 -540 0 0 0.2 0.2 {}
 N 2160 -420 2260 -420 {lab=vdd}
 C {lab_pin.sym} 2260 -420 0 1 {name=l20 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2480 -420 0 0 {name=M2 L=1.2 W=80 nf=16 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2480 -420 0 0 {name=M2 L=1.2 W=80 nf=2 mult=1
 ad="expr('int((@nf + 1) / 2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2) / 2) * @W / @nf * 0.29')"
 pd="expr('2 * int((@nf + 1) / 2) * (@W / @nf + 0.29)')"
@@ -258,7 +259,7 @@ N 2160 -390 2160 -300 {lab=p1}
 N 2160 -300 2160 -270 {lab=p1}
 N 2500 -390 2500 -300 {lab=p2}
 N 2500 -300 2500 -270 {lab=p2}
-C {sky130_fd_pr/pfet_01v8.sym} 2180 -240 0 1 {name=M3 L=0.5 W=32 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2180 -240 0 1 {name=M3 L=0.5 W=32 nf=2 mult=1
 ad="expr('int((@nf + 1) / 2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2) / 2) * @W / @nf * 0.29')"
 pd="expr('2 * int((@nf + 1) / 2) * (@W / @nf + 0.29)')"
@@ -266,7 +267,7 @@ ps="expr('2 * int((@nf + 2) / 2) * (@W / @nf + 0.29)')"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 2160 -240 2060 -240 {lab=vdd}
 C {lab_pin.sym} 2060 -240 0 0 {name=l22 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2480 -240 0 0 {name=M4 L=0.5 W=32 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2480 -240 0 0 {name=M4 L=0.5 W=32 nf=2 mult=1
 ad="expr('int((@nf + 1) / 2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2) / 2) * @W / @nf * 0.29')"
 pd="expr('2 * int((@nf + 1) / 2) * (@W / @nf + 0.29)')"
@@ -585,31 +586,6 @@ N 1980 560 2010 560 {lab=vss}
 N 2010 560 2010 590 {lab=vss}
 N 2010 590 1980 590 {lab=vss}
 N 1980 590 1980 820 {lab=vss}
-C {capa.sym} 2200 760 0 0 {name=Cw_plus m=1 value=5f}
-C {lab_pin.sym} 2200 730 0 1 {name=l36 sig_type=std_logic lab=plus}
-N 2200 790 2200 820 {lab=vss}
-C {capa.sym} 2300 760 0 0 {name=Cw_minus m=1 value=5f}
-C {lab_pin.sym} 2300 730 0 1 {name=l37 sig_type=std_logic lab=minus}
-N 2300 790 2300 820 {lab=vss}
-C {capa.sym} 2400 760 0 0 {name=Cw_tail m=1 value=3f}
-C {lab_pin.sym} 2400 730 0 1 {name=l38 sig_type=std_logic lab=tail}
-N 2400 790 2400 820 {lab=vss}
-C {capa.sym} 2500 760 0 0 {name=Cw_p1 m=1 value=2f}
-C {lab_pin.sym} 2500 730 0 1 {name=l39 sig_type=std_logic lab=p1}
-N 2500 790 2500 820 {lab=vss}
-C {capa.sym} 2600 760 0 0 {name=Cw_p2 m=1 value=2f}
-C {lab_pin.sym} 2600 730 0 1 {name=l40 sig_type=std_logic lab=p2}
-N 2600 790 2600 820 {lab=vss}
-C {capa.sym} 2700 760 0 0 {name=Cw_x m=1 value=3f}
-C {lab_pin.sym} 2700 730 0 1 {name=l41 sig_type=std_logic lab=x}
-N 2700 790 2700 820 {lab=vss}
-C {capa.sym} 2800 760 0 0 {name=Cw_y m=1 value=3f}
-C {lab_pin.sym} 2800 730 0 1 {name=l42 sig_type=std_logic lab=y}
-N 2800 790 2800 820 {lab=vss}
-C {capa.sym} 2080 510 0 0 {name=Cw_out m=1 value=10f}
-T {out runs to
-the controller} 2100 390 0 0 0.2 0.2 {}
-N 2080 540 2080 820 {lab=vss}
 C {lab_wire.sym} 230 -400 0 0 {name=l43 sig_type=std_logic lab=fn}
 C {lab_wire.sym} 1000 -120 0 0 {name=l44 sig_type=std_logic lab=fp}
 C {lab_wire.sym} 1700 -420 0 0 {name=l45 sig_type=std_logic lab=plus}

@@ -185,3 +185,7 @@ A copy of a DAC element is one schematic instance with mult, so the inner nodes 
 ## Drawn op-amp and followers
 
 The op-amp's first layout had 18 metal 1 spacing errors in Magic (2 in KLayout): a mirror gate riser landed at the same x as a drain stub of the pair coming down from the row above, and both reached the middle of one channel 0.1 um apart. Each gate riser now lands at the point of its gate pad farthest from other nets' stubs in that channel. The followers were first drawn with two 30 um pair fingers a side; single 60 um fingers take four fewer devices into every whole-circuit run for 31% more area (4,042 um2).
+
+## Drawn comparator
+
+The first routed comparator had 11 to 13 mV of offset at tt_27C_1v80, because its wiring was not symmetric (clkb coupled 4.6 fF into p2 and almost none into p1), and a second version showed -14 mV with the inputs swapped, because the latch outputs q and qb ran beside x and y. The core is now mirrored about one centre line with mirrored track order and equal track lengths, no clock runs beside a core net, and swapb separates x from y. The comparator then shows about 1.2 mV of systematic offset (0.3 mV after the swap) and 0.83 mV sigma over 30 samples at ss_m20C_1v62. Extraction added about 110 fF to each filtered input (about 44 fF of it from the top-plate metal over each MIM unit, the rest from wiring), so the input low-pass reached 305 ns at ss_85C_1v62, over the controller's 300 ns wait. The input resistors are now 93 um long (284 ns). Other findings on the way: at 31.6 um a side the kit's generator silently drew 30 um MIM units, so each input capacitor is now two 22.34 um units; the two-finger tail device put its gate contacts at opposite ends, and the bar joining them shorted the tail to clkb, so the tail and the reset devices are single fingers; and guard rings of unequal height that abutted broke the contact spacing rule, so each device width is a group of its own.
