@@ -36,8 +36,11 @@ build/layout/%.gds: layout/%.tcl layout/paint.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
-layout-png: build/layout/gloss_core.gds
-	$(PYTHON_EXE) layout/render_png.py $< doc/gloss_core_layout.png
+FRONT_END := $(foreach block,core feedback opamp buffer comparator dac,build/layout/gloss_$(block).gds)
+
+layout-png: $(FRONT_END)
+	$(PYTHON_EXE) layout/render_png.py build/layout/gloss_core.gds doc/gloss_core_layout.png
+	$(PYTHON_EXE) layout/render_front_end.py doc/gloss_front_end.png $(FRONT_END)
 
 rtl: build/rtl/gloss_cal.vvp
 

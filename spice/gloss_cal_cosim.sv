@@ -3,9 +3,11 @@
 // the controller as ngspice's d_cosim runs it
 // d_cosim in ngspice 45 compares each output change with rotating storage that it never
 // initialises, so the first change of an output whose stale bytes equal the new value is
-// dropped; cal_done then never rose in one settling run. Every output is driven high and
-// then low in the first 3 ns, while the supplies are still near zero, so that storage holds
-// a real value before the controller's own outputs pass.
+// dropped; cal_done then never rose in one settling run. Every output is driven high on the
+// first clock edge and low on the second, while the supplies still ramp, so that storage
+// holds a real value before the controller's own outputs pass. The steps follow clock edges
+// because d_cosim cannot take back an output that Icarus makes between input events, after
+// ngspice rejects a time step.
 module gloss_cal_cosim (
     input  logic       clk,
     input  logic       rst_n,
@@ -39,10 +41,8 @@ module gloss_cal_cosim (
     // output priming
     logic [1:0] phase = 2'd0;
 
-    initial begin
-        #1 phase = 2'd1;
-        #1 phase = 2'd2;
-        #1 phase = 2'd3;
+    always_ff @(posedge clk) begin
+        if (phase != 2'd3) phase <= phase + 2'd1;
     end
 
     always_comb begin

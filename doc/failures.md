@@ -168,7 +168,7 @@ The overload bench of the crossings (0.5 GHz, after calibration) stepped the tap
 
 ## Settling run that lost its calibration under signoff run
 
-In the clean-clone runs of commits f749eeb and ed9371a, the settling bench at ff_m20C_1v98 read cal_done low at 48.9 us, 1.7 us after the calibration ends, and its levels sat about 1% away from those of a calibrated run; a later `signoff run --only spec` lost ss_85C_1v62 as well. The same deck run by hand calibrated, except when it was started with exactly the command line that signoff uses, in a folder whose path had the same length: the outcome followed the layout of the process's heap, not the circuit. Valgrind on a short run of the deck reported conditional jumps on uninitialised heap memory inside d_cosim, allocated by its event storage at initialisation. d_cosim sets its output nodes low at start but leaves the rotating storage of its last output values unwritten, and compares each new output of the controller with that storage, so a first change whose stale bytes happen to equal the new value is never passed on. cal_done changes once per calibration, so a dropped rise never recovers. The controller now runs in d_cosim inside a wrapper (spice/gloss_cal_cosim.sv) that drives every output high and then low in the first 3 ns, while the supplies are still near zero, before the controller's own outputs pass. Valgrind then reports one uninitialised compare for each of the 11 outputs at the first of those steps and none after it (3 us run, against 21 spread over the first outputs before), and the failing command line in the failing folder calibrates and gives the same levels as the runs by hand.
+In the clean-clone runs of commits f749eeb and ed9371a, the settling bench at ff_m20C_1v98 read cal_done low at 48.9 us, 1.7 us after the calibration ends, and its levels sat about 1% away from those of a calibrated run; a later `signoff run --only spec` lost ss_85C_1v62 as well. The same deck run by hand calibrated, except when it was started with exactly the command line that signoff uses, in a folder whose path had the same length: the outcome followed the layout of the process's heap, not the circuit. Valgrind on a short run of the deck reported conditional jumps on uninitialised heap memory inside d_cosim, allocated by its event storage at initialisation. d_cosim sets its output nodes low at start but leaves the rotating storage of its last output values unwritten, and compares each new output of the controller with that storage, so a first change whose stale bytes happen to equal the new value is never passed on. cal_done changes once per calibration, so a dropped rise never recovers. The controller now runs in d_cosim inside a wrapper (spice/gloss_cal_cosim.sv) that drives every output high and then low before the controller's own outputs pass. With those steps at 1 and 2 ns, valgrind reported one uninitialised compare for each of the 11 outputs at the first step and none after it (3 us run, against 21 spread over the first outputs before), and the failing command line in the failing folder calibrated and gave the same levels as the runs by hand. The clean-clone run of that version then stopped four chain and settling runs with "Timestep too small" at 2 ns, and steps at 20 and 40 ns gave "time reversal" errors from the Icarus shim: an output that Icarus makes between two input events cannot be taken back when ngspice rejects the time step that passed it. The steps now follow the first two clock edges (0.5 and 0.6 us, while the supplies ramp), as the controller's own outputs follow the clock. The chain bench at tt_27C_1v80 and the settling bench at ff_m20C_1v98 then ran through and calibrated (0.023 and 0.103 dB at ff_m20C_1v98, signoff sim).
 
 ## Tail bias at the crossed resistor corners
 
