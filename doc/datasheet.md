@@ -173,6 +173,21 @@ The ff_m20C_1v98 curves of the settling figure come from its run that read cal_d
 
 ![Output across the band](gloss_band.png)
 
+## Layout
+
+Every analog block is drawn in Magic by a script of its own in layout/, from the kit's device generators, and signed off alone by its configuration in signoff/ (DRC in Magic and KLayout, LVS with netgen, and one row on the block). The whole-circuit configuration simulates each drawn block as its extracted netlist (capacitance only), except the DAC, whose 227 extracted devices would roughly double every whole-circuit run. The estimated wiring between the blocks stays in gloss_afe until the top level is drawn.
+
+| Block | Area | Matching | Row of its own configuration | Whole-circuit view |
+|---|---|---|---|---|
+| gloss_core | 35,515 um2 | detector and replica devices as a common-centroid quad in pwell islands of one deep nwell, tails interdigitated | tap capacitance of the core alone, at most 40 fF | extracted |
+| gloss_feedback | 1,651 um2 | the 42 units of the two networks interleaved a b a b in one row with a dummy at each end, both C2 alike | R2 / R1 mismatch between the sides, within 8% at three sigma of 30 samples | extracted |
+| gloss_opamp | 6,161 um2 | input pair ABBA in 60 um fingers with dummies, nfet mirror ABBA on one gate line, Miller capacitor beside the second stage | open-loop DC gain, at least 60 dB | extracted |
+| gloss_buffer | 4,043 um2 | pair ABBA in single 60 um fingers with dummies, mirror ABBA; one cell for vrep_out and vout | follower offset, within 8 mV | extracted, twice |
+| gloss_comparator | 17,592 um2 | pair dummy A B B A dummy, cross-coupled pairs mirrored about the pair's centre line, reset devices in one guard ring, both swap switches, resistors and capacitors alike | decision time at 1 mV overdrive, at most 25 ns | extracted |
+| gloss_dac | 19,604 um2 | 39 unit elements in one row under shared gate bars, mirror-symmetric with bit 3 on the centre column, two dummy columns at each end, splitter symmetric about bit 0 | worst carry step, at most 0.375 LSB at three sigma of 30 samples at ss_m20C_1v62 | schematic |
+
+![The drawn front end, left to right: core, feedback network, op-amp, follower, comparator and DAC](gloss_front_end.png)
+
 ## Model
 
 model/gloss_afe_model.sv is a real-number SystemVerilog model of the analog front end for chip power sweeps. It runs in Icarus and in Verilator. It takes the tap amplitude A (V peak), the frequency f, the code and the half-LSB cell, and gives vout, vrep_out and the comparator decision.
