@@ -3,7 +3,8 @@ import sys
 import tempfile
 
 import klayout.db as db
-import klayout.lay as lay
+
+from render_png import render
 
 GAP_UM = 10.0
 
@@ -27,23 +28,10 @@ def combine(gds_files, out_gds):
     front_end.write(out_gds)
 
 
-def render(gds, png, width=960):
-    view = lay.LayoutView()
-    view.load_layout(gds, True)
-    properties = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
-    view.load_layer_props(properties)
-    view.max_hier()
-    outline = view.active_cellview().cell.dbbox()
-    height = round(width * outline.height() / outline.width())
-    view.resize(width, height)
-    view.zoom_box(outline.enlarged(2.0, 2.0))
-    view.save_image(png, width, height)
-
-
 if __name__ == "__main__":
     if len(sys.argv) < 3 or not all(os.path.exists(path) for path in sys.argv[2:]):
         sys.exit("usage: render_front_end.py OUT.png BLOCK.gds ...")
     with tempfile.TemporaryDirectory() as folder:
         combined = os.path.join(folder, "gloss_front_end.gds")
         combine(sys.argv[2:], combined)
-        render(combined, sys.argv[1])
+        render(combined, sys.argv[1], width=960)
