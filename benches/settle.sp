@@ -27,7 +27,10 @@ rterm rf_tap 0 50
 .control
 set num_threads=1
 save vout vrep_out cal_done xadc_out.hold xadc_rep.hold
-tran 9.7n 59.15u
+
+* uic: every node starts at zero with the supplies, which the operating point at zero supply
+* did not give at ss_85C_1v62, where ngspice stalled 29 ns into the ramp
+tran 9.7n 59.15u uic
 let held = v(xadc_out.hold) - v(xadc_rep.hold)
 let rise_step_us = 51.598
 let rise_close_us = 52.1

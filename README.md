@@ -94,7 +94,7 @@ Four planted faults are in place: a tail unit typed as the wrong branch in the l
 On a new machine with the EDA tools and the SKY130 kit in `$PDK_ROOT`, two commands:
 
 ```
-make signoff      # builds the netlists, the controller and the layout, then runs `signoff run` on both configurations
+make signoff      # builds the netlists, the controller and the layouts, then runs `signoff run` on every configuration
 make test         # the measurement tests (pytest) and the controller bench (Icarus)
 ```
 
@@ -106,15 +106,15 @@ The project needs `signoff`, its sign-off tool, on the PATH. Only a run whose la
 
 | Folder | Content |
 |---|---|
-| xschem/ | leaf cells: gloss_core, gloss_opamp, gloss_buffer and gloss_comparator (drawn), gloss_feedback and gloss_dac (regular arrays typed out by generators/) |
-| layout/ | gloss_core.tcl, the Magic script that draws the core, and the script that renders its picture |
-| spice/ | hand-written levels: gloss_afe (analog top), gloss_logic (controller through d_cosim and bridges), gloss_top |
+| xschem/ | leaf cells: gloss_core, gloss_opamp, gloss_buffer and gloss_comparator (drawn in xschem), gloss_feedback and gloss_dac (regular arrays typed out by generators/) |
+| layout/ | one Magic script for each block (gloss_core, gloss_feedback, gloss_opamp, gloss_buffer, gloss_comparator, gloss_dac), their shared paint procedures, and the scripts that render the pictures |
+| spice/ | hand-written levels: gloss_afe (analog top), gloss_logic (controller through d_cosim and bridges), gloss_top, and gloss_cal_cosim.sv, the controller as d_cosim runs it |
 | rtl/ | gloss_cal.sv, the offset controller |
 | model/ | gloss_afe_model.sv, the real-number model of the analog front end |
 | flow/ | the stock OpenROAD flow for the controller on sky130hd: its configuration, constraints and script |
 | benches/ | ngspice decks for the sign-off benches, the model bench and the controller benches' runner, and their measurement scripts |
 | python/ | gloss_measure, the measurements that the benches make, and gloss_plots, the datasheet's curves |
 | tests/ | measurement tests, the controller testbenches and their cases, and the planted faults |
-| signoff/ | gloss.toml (the whole circuit), gloss_core.toml (the drawn core alone), the locked limits and the pending list |
+| signoff/ | gloss.toml (the whole circuit), one configuration for each drawn block alone, the locked limits and the pending list |
 | crossings/ | the corner crossings run once outside CI by `make crossings` |
 | doc/ | the datasheet and its curves, the design review table, the design failures, the crossings and the layout picture |
