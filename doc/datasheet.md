@@ -56,68 +56,68 @@ A new rising edge of cal during a calibration restarts it. rst_n clears the code
 
 ## Results by corner
 
-The figures below come from `signoff run signoff/gloss.toml` in the clean-clone run of `.ci/run` at commit ed9371a, with the core as its extracted layout (Magic, capacitance only) and every other block as its schematic. The model rows are the real-number model fitted at each corner by the model bench of the same run.
+The figures below come from `signoff run signoff/gloss.toml` in the clean-clone run of `.ci/run` at commit 6ed7baf, with the core and the feedback network as their extracted layouts (Magic, capacitance only) and every other block as its schematic. The model rows are the real-number model fitted at each corner by the model bench of the same run.
 
 | Figure | Limit | tt_27C_1v80 | ss_m20C_1v62 | ss_85C_1v62 | ff_m20C_1v98 |
 |---|---|---|---|---|---|
-| square-law error, 70 to 150 mV peak at 2 GHz | 0.5 dB | 0.078 dB | 0.140 dB | 0.167 dB | 0.032 dB |
-| square-law error to 180 mV (stretch) | 0.5 dB | 0.078 dB | 0.140 dB | 0.167 dB | 0.040 dB |
-| square-law error of the held readings, 70 to 150 mV | | 0.020 dB | 0.029 dB | 0.028 dB | 0.024 dB |
-| output for 20 mV peak, settled | | 3.23 mV | 3.01 mV | 2.83 mV | 3.70 mV |
-| output for 70 mV peak, settled | | 40.2 mV | 37.7 mV | 35.6 mV | 46.0 mV |
-| output for 150 mV peak, settled | | 194.4 mV | 186.8 mV | 178.2 mV | 217.9 mV |
-| smallest rise between amplitudes, 0 to 180 mV | 0 mV | 3.23 mV | 3.01 mV | 2.83 mV | 3.70 mV |
-| calibrated zero over the output for 20 mV | 1 | 0.36 | 0.39 | 0.46 | 0.28 |
-| held zero over the held rise for 20 mV | 1 | 0.43 | 0.48 | 0.65 | 0.26 |
-| settling error 500 ns after 70 to 150 mV | 1 dB | 0.039 dB | 0.061 dB | 0.082 dB | see below |
-| settling error 500 ns after 150 to 70 mV | 1 dB | 0.172 dB | 0.263 dB | 0.356 dB | see below |
-| amplifier, buffer and follower phase margins | 60 deg | 107.8, 75.4, 75.7 deg | 103.5, 74.9, 75.3 deg | 111.1, 75.5, 75.9 deg | 102.0, 74.9, 75.2 deg |
+| square-law error, 70 to 150 mV peak at 2 GHz | 0.5 dB | 0.112 dB | 0.185 dB | 0.217 dB | 0.054 dB |
+| square-law error to 180 mV (stretch) | 0.5 dB | 0.112 dB | 0.185 dB | 0.217 dB | 0.056 dB |
+| square-law error of the held readings, 70 to 150 mV | | 0.036 dB | 0.050 dB | 0.027 dB | 0.036 dB |
+| output for 20 mV peak, settled | | 3.79 mV | 3.48 mV | 3.40 mV | 4.27 mV |
+| output for 70 mV peak, settled | | 40.7 mV | 38.1 mV | 36.1 mV | 46.5 mV |
+| output for 150 mV peak, settled | | 194.9 mV | 187.2 mV | 178.7 mV | 218.5 mV |
+| smallest rise between amplitudes, 0 to 180 mV | 0 mV | 3.22 mV | 3.00 mV | 2.82 mV | 3.70 mV |
+| calibrated zero over the output for 20 mV | 1 | 0.18 | 0.16 | 0.21 | 0.16 |
+| held zero over the held rise for 20 mV | 1 | 0.26 | 0.27 | 0.42 | 0.14 |
+| settling error 500 ns after 70 to 150 mV | 1 dB | 0.038 dB | 0.063 dB | 0.085 dB | 0.019 dB |
+| settling error 500 ns after 150 to 70 mV | 1 dB | 0.172 dB | 0.273 dB | 0.373 dB | 0.085 dB |
+| amplifier, buffer and follower phase margins | 60 deg | 108.6, 75.2, 75.5 deg | 99.3, 74.6, 75.0 deg | 110.1, 75.3, 75.7 deg | 104.0, 74.7, 75.0 deg |
 | rectifier ft | 2 GHz | 3.07 GHz | 3.81 GHz | 2.65 GHz | 3.47 GHz |
 | rectifier current | | 51.9 uA | 69.8 uA | 47.7 uA | 53.3 uA |
-| comparator low-pass time constant | 300 ns | 222 ns | 267 ns | 283 ns | 170 ns |
-| comparator decision at 1 mV overdrive | 25 ns | 4.2 ns | 11.1 ns | 6.1 ns | 2.9 ns |
-| noise of one reading (mean of four samples, 10 kHz to 1 GHz) | 1.0 mV | 0.732 mV | 0.697 mV | 0.730 mV | 0.726 mV |
-| noise of one sample, 10 kHz to 1 GHz | | 1.230 mV | 1.141 mV | 1.224 mV | 1.228 mV |
-| model against the transistors at 100 mV peak, 2 GHz | 0.3 dB | -0.038 dB | -0.041 dB | -0.046 dB | -0.044 dB |
-| model gain (GAIN) | | 14.67 | 12.99 | 14.00 | 18.13 |
+| comparator low-pass time constant | 300 ns | 207 ns | 250 ns | 264 ns | 159 ns |
+| comparator decision at 1 mV overdrive | 25 ns | 4.3 ns | 11.5 ns | 6.2 ns | 3.0 ns |
+| noise of one reading (mean of four samples, 10 kHz to 1 GHz) | 1.0 mV | 0.730 mV | 0.696 mV | 0.728 mV | 0.724 mV |
+| noise of one sample, 10 kHz to 1 GHz | | 1.226 mV | 1.138 mV | 1.220 mV | 1.224 mV |
+| model against the transistors at 100 mV peak, 2 GHz | 0.3 dB | -0.039 dB | -0.042 dB | -0.047 dB | -0.044 dB |
+| model gain (GAIN) | | 14.66 | 12.97 | 14.00 | 18.08 |
 | model overdrive (VOV) | | 182 mV | 171 mV | 191 mV | 196 mV |
 | model trim step at the source node (TRIM_STEP) | | 202 uV | 252 uV | 236 uV | 144 uV |
-| one LSB at the output (GAIN times TRIM_STEP) | | 2.97 mV | 3.27 mV | 3.30 mV | 2.61 mV |
-| model output time constant (TAU_OUT) | | 147 ns | 168 ns | 187 ns | 112 ns |
+| one LSB at the output (GAIN times TRIM_STEP) | | 2.96 mV | 3.27 mV | 3.30 mV | 2.60 mV |
+| model output time constant (TAU_OUT) | | 148 ns | 169 ns | 188 ns | 113 ns |
 
-The settling run at ff_m20C_1v98 reads cal_done low at 48.9 us under signoff run and gives no figure, while the same deck run alone calibrates and gives 0.020 and 0.091 dB; the two rows stand pending at that corner (doc/failures.md). The rows at a single corner:
+The comparator rows above are those of its schematic; its drawn layout, judged alone, decides in 4.6 to 16.9 ns (signoff/gloss_comparator.toml, same run). The rows at a single corner:
 
 | Figure | Limit | Result |
 |---|---|---|
-| residual offset after calibration over the output for 20 mV, 30 mismatch samples with decision noise, ss_m20C_1v62 | 1 | worst 0.67 (sample 13), codes 41 to 88 |
-| held residual over the held rise for 20 mV, same samples | 1 | worst 0.76 (sample 13) |
-| output offset before calibration, same samples | reported | 41.8 mV sigma |
-| decision noise at the comparator's filtered inputs, same samples | | 855 to 895 uV rms |
+| residual offset after calibration over the output for 20 mV, 30 mismatch samples with decision noise, ss_m20C_1v62 | 1 | worst 0.73 (sample 16), codes 40 to 91 |
+| held residual over the held rise for 20 mV, same samples | 1 | worst 0.80 (sample 16) |
+| output offset before calibration, same samples | reported | 45.6 mV sigma |
+| decision noise at the comparator's filtered inputs, same samples | | 851 to 899 uV rms |
 | comparator input offset, 30 mismatch samples, ss_m20C_1v62 | 1.5 mV sigma | 0.90 mV sigma |
-| DAC carry step, 30 mismatch samples, ss_m20C_1v62 | 0.375 LSB at three sigma | 0.404 LSB, unmet (pending); the same samples with no mismatch give 0.0025 LSB |
+| DAC carry step, 30 mismatch samples, ss_m20C_1v62 | 0.375 LSB at three sigma | 0.218 LSB; with no mismatch 0.0087 LSB (signoff sim, schematic) |
 | tap input capacitance, tt_27C_1v80 | 40 fF | 37.86 fF |
-| supply current, tt_27C_1v80 | 550 uA | 430.4 uA (see below) |
-| drift from -20 to 85 C at 100 mV peak after a trim at 27 C (stretch) | 0.5 dB | 0.090 dB (84.6 mV at 27 C, 86.4 mV at -20 C, 84.8 mV at 85 C) |
+| supply current, tt_27C_1v80 | 550 uA | 429.1 uA (see below) |
+| drift from -20 to 85 C at 100 mV peak after a trim at 27 C (stretch) | 0.5 dB | 0.091 dB (84.1 mV at 27 C, 85.9 mV at -20 C, 84.3 mV at 85 C) |
 
 ## Supply current
 
-The supply bench runs the analog top with the controller in d_cosim and, apart from it, the controller's synthesised netlist in sky130_fd_sc_hd cells at transistor level with a buf_2 on each output. The row is the larger of the two states (supply bench, tt_27C_1v80, clean-clone run at ed9371a).
+The supply bench runs the analog top with the controller in d_cosim and, apart from it, the controller's synthesised netlist in sky130_fd_sc_hd cells at transistor level with a buf_2 on each output. The row is the larger of the two states (supply bench, tt_27C_1v80, clean-clone run at 6ed7baf). The calibrating window of that bench opens at the first clock edge, where the controller's simulation wrapper drives every output high once (0.5 us), so it also holds 4.5 us before the searches and the bench prints a calibration of 46.7 us; the controller bench counts 423 cycles.
 
 | State | Analog top, all supplies | Controller and its output cells | Total |
 |---|---|---|---|
-| detecting 100 mV peak at 2 GHz, controller idle | 425.0 uA | 3.4 uA | 428.3 uA |
-| calibrating, no RF, controller searching | 426.1 uA | 4.3 uA | 430.4 uA |
+| detecting 100 mV peak at 2 GHz, controller idle | 424.9 uA | 3.4 uA | 428.3 uA |
+| calibrating, no RF, controller searching | 424.8 uA | 4.3 uA | 429.1 uA |
 
 ## Supply rejection
 
-The noise bench also runs an AC analysis with 1 V of ripple on vdd at a fixed code (64) and no RF. The rejection is that of vout - vrep_out, the reading (clean-clone run at ed9371a, extracted core).
+The noise bench also runs an AC analysis with 1 V of ripple on vdd at a fixed code (64) and no RF. The rejection is that of vout - vrep_out, the reading (clean-clone run at 6ed7baf, extracted core and feedback network).
 
 | Corner | 1 kHz | 1 MHz | worst, at |
 |---|---|---|---|
-| tt_27C_1v80 | 66.5 dB | 36.0 dB | 29.6 dB, 4.3 MHz |
-| ss_m20C_1v62 | 60.7 dB | 33.1 dB | 29.3 dB, 2.8 MHz |
-| ss_85C_1v62 | 62.2 dB | 32.4 dB | 29.3 dB, 2.5 MHz |
-| ff_m20C_1v98 | 70.0 dB | 39.0 dB | 28.7 dB, 6.3 MHz |
+| tt_27C_1v80 | 66.3 dB | 35.6 dB | 29.7 dB, 4.0 MHz |
+| ss_m20C_1v62 | 60.4 dB | 32.7 dB | 29.2 dB, 2.7 MHz |
+| ss_85C_1v62 | 62.0 dB | 32.2 dB | 29.3 dB, 2.5 MHz |
+| ff_m20C_1v98 | 69.7 dB | 38.6 dB | 28.8 dB, 6.2 MHz |
 
 ## Noise and averaging
 
@@ -132,7 +132,7 @@ The figures from 10 kHz at 16 to 128 samples were computed from the noise bench'
 
 ## Error budget of one reading
 
-A reading is what the ADC holds, vout - vrep_out, after a calibration at the same supply and temperature. The chain's calibrations run without noise; the residual terms come from the offset bench, whose calibrations carry seeded decision noise. The terms below are the worst over the sign-off corners of the clean-clone run, in mV at the output and, in brackets, as 10 log10 of the reading over the ideal at 20 mV peak (output 2.83 mV at ss_85C_1v62) and 70 mV peak (35.6 mV).
+A reading is what the ADC holds, vout - vrep_out, after a calibration at the same supply and temperature. The chain's calibrations run without noise; the residual terms come from the offset bench, whose calibrations carry seeded decision noise. The terms below are the worst over the sign-off corners of the clean-clone run at ed9371a, in mV at the output and, in brackets, as 10 log10 of the reading over the ideal at 20 mV peak (output 2.83 mV at ss_85C_1v62) and 70 mV peak (35.6 mV).
 
 | Term | Source | Value | at 20 mV peak | at 70 mV peak |
 |---|---|---|---|---|
@@ -147,6 +147,8 @@ A reading is what the ADC holds, vout - vrep_out, after a calibration at the sam
 | model error | model bench | 0.046 dB | | |
 | output noise, one reading (four samples), three sigma | noise bench, 10 kHz to 1 GHz | 2.20 mV | 2.5 dB | 0.26 dB |
 | output noise, one sample, three sigma | noise bench, 10 kHz to 1 GHz | 3.69 mV | 3.6 dB | 0.43 dB |
+
+The run at 6ed7baf, with the larger DAC elements and the feedback network extracted, repeats these terms within 0.04 dB and 0.1 mV, except the worst held residual of the 30 offset samples, 0.80 of the held rise for 20 mV instead of 0.76 (about 0.13 mV more); the budget has not been recomputed from it.
 
 At 70 mV peak the worst residual, the three-sigma noise of one reading, the ADC kick, the drift and the law error add to 0.67 dB, and to 0.41 dB as a root sum of squares, so one reading meets 0.5 dB there except when the worst terms coincide. At 20 mV peak the residual offset and the noise are the size of the output, as the residual-offset row allows, so a reading there tells the presence of a signal rather than its level. For a level, average and calibrate shortly before: with the noise above 10 kHz, three sigma of the mean lies within 0.1 dB at 70 mV peak (0.28 mV rms) from 32 samples, and within 0.5 dB at 20 mV peak (0.115 mV rms) from 128 samples. The residual offset of a calibration is not averaged away, so 20 mV peak to 0.5 dB also needs the residual of the sample at hand, not the worst of 30, or a finer trim.
 
@@ -167,7 +169,7 @@ The reading is clipped near 0.40 V at ss_m20C_1v62 and near 0.67 V at tt_27C_1v8
 
 ![Held reading after a step up and down](gloss_settle.png)
 
-The ff_m20C_1v98 curves of the settling figure come from its run that read cal_done low, so they hold code 64 instead of a calibrated code.
+The law, settling and offset curves come from the clean-clone run at 6ed7baf; the band curve comes from the band run of `make crossings` on the earlier circuit (commit f749eeb), which has not been run again.
 
 ![Residual offset of the 30 mismatch samples](gloss_offset.png)
 
