@@ -177,7 +177,7 @@ The law, settling and offset curves come from the clean-clone run at 6ed7baf; th
 
 ## Layout
 
-Every analog block is drawn in Magic by a script of its own in layout/, from the kit's device generators, and signed off alone by its configuration in signoff/ (DRC in Magic and KLayout, LVS with netgen, and one row on the block). The whole-circuit configuration simulates each drawn block as its extracted netlist (capacitance only), except the DAC, whose 227 extracted devices would roughly double every whole-circuit run. The estimated wiring between the blocks stays in gloss_afe until the top level is drawn.
+Every analog block is drawn in Magic by a script of its own in layout/, from the kit's device generators, and signed off alone by its configuration in signoff/ (DRC in Magic and KLayout, LVS with netgen, and one row on the block). The whole-circuit configuration simulates each drawn block as its extracted netlist (capacitance only), except the DAC, whose 227 extracted devices would roughly double every whole-circuit run. The estimated wiring between the blocks stays in gloss_afe until the top level is drawn. The areas are those that signoff measured on each drawn layout in the clean-clone run at 6ed7baf, where every block configuration passed its DRC, LVS and row on the extracted netlist.
 
 | Block | Area | Matching | Row of its own configuration | Whole-circuit view |
 |---|---|---|---|---|
