@@ -14,7 +14,10 @@ import gloss_spice as spice  # noqa: E402
 # the held step of the transient's trrandom source, and the band of the .noise run
 DECISION_STEP = 137.3e-9
 LOW, HIGH = 10e3, 1e9
+LAW_MV = [70, 90, 110, 130, 150]
+LAW_FREQUENCY = 2e9
 FIGURES = ["cal_done_v", "lvl_000", "lvl_020", "held_000", "held_020", "raw_offset_mv", "code"]
+FIGURES += [f"lvl_{a:03d}" for a in LAW_MV]
 
 
 def decision_sigma(folder, header, netlist):
@@ -38,14 +41,19 @@ def main():
 
     try:
         noise_uv, sigma = decision_sigma(folder, header, netlist)
-        (folder / "decision.spice").write_text(f".param decision_sigma={sigma:.6e}\n")
+        frequency = float(os.environ.get("SIGNOFF_F_RF", LAW_FREQUENCY))
+        (folder / "bench_parameters.spice").write_text(f".param decision_sigma={sigma:.6e}\n.param f_rf={frequency:.6e}\n")
         log = spice.simulate(spice.write_deck(ROOT / "benches" / "offset.sp", folder, header, netlist))
         figures = measure.figures_in_lines(log, FIGURES)
         if figures["cal_done_v"] < 0.5 * supply:
             raise measure.MeasureError("calibration had not finished before the rf step")
         residual = measure.residual_ratio(figures["lvl_000"], figures["lvl_020"])
         held = measure.residual_ratio(figures["held_000"], figures["held_020"])
-    except (spice.DeckError, measure.MeasureError, OSError) as error:
+        law = [a / 1000.0 for a in LAW_MV]
+        levels = {a / 1000.0: figures[f"lvl_{a:03d}"] for a in LAW_MV}
+        responses = measure.responses_db(levels, law)
+        own_error = measure.square_law_error_db(levels, law, law)
+    except (spice.DeckError, measure.MeasureError, OSError, ValueError) as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1
 
@@ -55,6 +63,13 @@ def main():
     print(f"code = {figures['code']:.0f}")
     print(f"residual_ratio = {residual:.4f}")
     print(f"held_residual_ratio = {held:.4f}")
+
+    # the law's gain of this sample at each amplitude, for the fit of one gain over all samples
+    for response in responses:
+        print(f"response_db = {response:.5f}")
+    print(f"response_mean_db = {sum(responses) / len(responses):.5f}")
+    print(f"responsivity = {levels[0.11] / 0.11 ** 2:.5f}")
+    print(f"own_law_error_db = {own_error:.4f}")
     return 0
 
 

@@ -53,6 +53,19 @@ def square_law_error_db(levels, fit_amplitudes, judged_amplitudes):
     return max(abs(e) for e in errors)
 
 
+def responses_db(levels, amplitudes):
+    """10 log10(out / A^2) at each amplitude, in dB re 1/V: the log of the law's gain there."""
+    missing = [a for a in amplitudes if a not in levels]
+    if missing or not amplitudes:
+        raise MeasureError(f"no output for amplitudes {missing or 'at all'}")
+    outputs = [levels[a] for a in amplitudes]
+    _check_levels(list(amplitudes), outputs)
+    for a, o in zip(amplitudes, outputs):
+        if a <= 0 or o <= 0:
+            raise MeasureError(f"output {o} at {a} has no square-law response")
+    return [10.0 * math.log10(o / (a * a)) for a, o in zip(amplitudes, outputs)]
+
+
 def smallest_rise(levels):
     """Smallest output step between successive amplitudes (negative if it ever falls)."""
     if len(levels) < 2:

@@ -47,6 +47,30 @@ def test_judged_beyond_fit():
     assert m.square_law_error_db(levels, LAW, LAW + [0.18]) == pytest.approx(10 * math.log10(2), rel=1e-9)
 
 
+def test_responses_are_the_gain_in_db():
+    levels = {a: 7.5 * a * a for a in LAW}
+    levels[0.15] *= 2
+    responses = m.responses_db(levels, LAW)
+    assert responses[:4] == pytest.approx([10 * math.log10(7.5)] * 4, rel=1e-12)
+    assert responses[4] - responses[0] == pytest.approx(10 * math.log10(2), rel=1e-9)
+
+
+def test_responses_follow_amplitude_order():
+    levels = {0.07: 0.07 ** 2, 0.15: 2 * 0.15 ** 2}
+    assert m.responses_db(levels, [0.15, 0.07]) == pytest.approx([10 * math.log10(2), 0.0], abs=1e-12)
+
+
+def test_responses_need_every_positive_level():
+    levels = {a: a * a for a in LAW}
+    with pytest.raises(m.MeasureError):
+        m.responses_db({a: levels[a] for a in LAW[1:]}, LAW)
+    levels[0.11] = 0.0
+    with pytest.raises(m.MeasureError):
+        m.responses_db(levels, LAW)
+    with pytest.raises(m.MeasureError):
+        m.responses_db(levels, [])
+
+
 def test_negative_output_fails():
     levels = {a: a * a for a in LAW}
     levels[0.09] = -1e-4
