@@ -15,7 +15,7 @@ import gloss_spice as spice  # noqa: E402
 DECISION_STEP = 137.3e-9
 LOW, HIGH = 10e3, 1e9
 LAW_MV = [70, 90, 110, 130, 150]
-LAW_FREQUENCY = 2e9
+LAW_FREQUENCY = 0.5e9
 FIGURES = ["cal_done_v", "lvl_000", "lvl_020", "held_000", "held_020", "raw_offset_mv", "code"]
 FIGURES += [f"lvl_{a:03d}" for a in LAW_MV]
 

@@ -34,14 +34,14 @@ proc via3 {x y} {square m3 $x $y 0.25; square m4 $x $y 0.25; square via3 $x $y 0
 proc mos {name kind w l gate stripes body} {
     return [list $name $kind $w $l [expr {[llength $stripes] - 1}] $gate $stripes $body]
 }
-proc interdigitated {prefix l gate source_d drain_d source_r drain_r middle middle_gate middle_stripes} {
+proc interdigitated {prefix l gate source_d drain_d source_r drain_r middle middle_gate middle_stripes {middle_w 20}} {
     set group {}
     set count 0
     foreach side {d r d r d r d r d r m r d r d r d r d r d} {
         switch $side {
             d {lappend group [mos ${prefix}_d$count nfet 20 $l $gate [list $source_d $drain_d] vss]}
             r {lappend group [mos ${prefix}_r$count nfet 20 $l $gate [list $source_r $drain_r] vss]}
-            m {lappend group [mos $middle nfet 20 $l $middle_gate $middle_stripes vss]}
+            m {lappend group [mos $middle nfet $middle_w $l $middle_gate $middle_stripes vss]}
         }
         incr count
     }
@@ -54,7 +54,7 @@ set resistors [list \
     {Rt_r res1p41 16.8 vg vgr M_dc_r} \
     {Rt_d res1p41 16.8 vg vgd M_dc_d} \
     {R_set res0p35 12 vss vset M_vg} \
-    {R_ov res0p35 9.4 vbt vov dummy_r}]
+    {R_ov res1p41 19.6 iref vbn dummy_r}]
 
 set quad [list \
     [list [mos dummy_l nfet 6.4 0.7 vrect {vrect vrect} vrect] [mos M_rf_d nfet 6.4 0.7 gate_d {vrect vdd} vrect]] \
@@ -66,24 +66,20 @@ set pfets [list \
     [list [mos M_p_d pfet 20 1 vbp {vdd vbp} vdd]] \
     [list [mos M_p_bc pfet 10 1 vbp {vdd vbc} vdd]] \
     [list [mos M_p_dac pfet 9.3 1 vbp {vdd ib_dac} vdd]] \
-    [list [mos M_p_vg pfet 10 1 vbp {vdd vg vdd vg vdd vg vdd} vdd]] \
-    [list [mos M_p_ov pfet 20 1 vbp {vdd vbt} vdd]]]
+    [list [mos M_p_vg pfet 10 1 vbp {vdd vg vdd vg vdd vg vdd} vdd]]]
 
-set cascodes [interdigitated M_tc 0.5 vbc tail_d vrect tail_r vrep M_c_in vbc {in_mid iref}]
+set cascodes [interdigitated M_tc 0.5 vbc tail_d vrect tail_r vrep M_c_in vbc {in_mid vbn}]
 lappend cascodes [mos M_c_amp nfet 20 0.5 vbc {amp_mid ib_amp} vss]
 lappend cascodes [mos M_c_buf nfet 20 0.5 vbc {buf_mid ib_buf} vss]
 lappend cascodes [mos M_c_out nfet 20 0.5 vbc {out_mid ib_out} vss]
 set cascodes [list $cascodes [list [mos M_bc nfet 2.4 4 vbc {vss vbc} vss]]]
 
 set sinks [list [mos dummy_sl nfet 20 2 vss {vss vss} vss]]
-set sinks [concat $sinks [interdigitated M_t 2 vbt vss tail_d vss tail_r M_in iref {vss in_mid}]]
-lappend sinks [mos M_s_p nfet 20 2 iref {vss vbp} vss]
-lappend sinks [mos M_s_amp nfet 20 2 iref {vss amp_mid} vss]
-lappend sinks [mos M_s_buf nfet 20 2 iref {vss buf_mid} vss]
-lappend sinks [mos M_s_out nfet 20 2 iref {vss out_mid} vss]
-for {set index 0} {$index < 10} {incr index} {
-    lappend sinks [mos M_ov$index nfet 20 2 vov {vss vov} vss]
-}
+set sinks [concat $sinks [interdigitated M_t 2 iref vss tail_d vss tail_r M_in vbn {vss in_mid vss} 25]]
+lappend sinks [mos M_s_p nfet 25 2 vbn {vss vbp vss} vss]
+lappend sinks [mos M_s_amp nfet 25 2 vbn {vss amp_mid vss} vss]
+lappend sinks [mos M_s_buf nfet 25 2 vbn {vss buf_mid vss} vss]
+lappend sinks [mos M_s_out nfet 25 2 vbn {vss out_mid vss} vss]
 lappend sinks [mos dummy_sr nfet 20 2 vss {vss vss} vss]
 set sinks [list $sinks]
 
@@ -138,6 +134,8 @@ foreach device $resistors {
     lassign [res_geometry $kind $l] half_w half_h
     set cx [dict get $centre_x $below]
     if {$name eq "R_set"} {set cx [expr {$cx + 4.0}]}
+    # a wide unit clears its neighbour over M_dc_d only when moved off the dummy's centre
+    if {$name eq "R_ov"} {set cx [expr {$cx + 1.0}]}
     dict set centre_x $name $cx
     set res_height [expr {max($res_height, 2 * $half_h)}]
 }
@@ -189,7 +187,7 @@ note_net 0 vss up
 
 # nets that leave their channel get a spine on metal 3 at the left
 set ports {vdd vss rf_in iref vg vgd vgr vrect vrep ib_amp ib_buf ib_dac ib_out}
-set cap_top_nets {vrect vrep vgd vgr vg vbc vbt vss}
+set cap_top_nets {vrect vrep vgd vgr vg vbc iref vss}
 set net_channels {}
 dict for {key side} $channel_nets {
     lassign [split $key ,] channel net
@@ -324,8 +322,8 @@ rect m1 [expr {$tap_x - 0.15}] [expr {$tap_y1 + 0.14}] [expr {$tap_x + 0.15}] [e
 terminal 2 vdd $tap_x [expr {$tap_y1 + 0.3}]
 
 set pfet_x1 [expr {$device_x0 - 0.5}]
-lassign [mos_geometry pfet 20 1 1] ring half_x
-set pfet_x2 [expr {[dict get $centre_x M_p_ov] + $half_x + 0.5}]
+lassign [mos_geometry pfet 10 1 6] ring half_x
+set pfet_x2 [expr {[dict get $centre_x M_p_vg] + $half_x + 0.5}]
 rect nwell $pfet_x1 [dict get $row_bottom pfets] $pfet_x2 [dict get $row_top pfets]
 
 # capacitors
@@ -396,7 +394,7 @@ foreach {name net} {Ch_d vrect Ch_r vrep} {
 # top plates down to lanes below, the rightmost on the lowest lane so that no strap crosses another
 set vss_line [expr {$y - 0.8}]
 set count 0
-foreach {name net} {Cb_d vgd Cb_r vgr Cb_g vg Cb_bc vbc Cb_n vbt} {
+foreach {name net} {Cb_d vgd Cb_r vgr Cb_g vg Cb_bc vbc Cb_n iref} {
     set x0 [expr {$cap_x0 + $count * 26.8}]
     lassign [single_cap $name 22.4 $x0 [expr {$y - 2.4}]] cx stub top strip right bottom cy
     vwire m4 [expr {$strip - 0.24}] [expr {$cy + 11.0}] $vss_line 0.48

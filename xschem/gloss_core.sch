@@ -109,8 +109,8 @@ pd="expr('2 * int((@nf + 1) / 2) * (@W / @nf + 0.29)')"
 ps="expr('2 * int((@nf + 2) / 2) * (@W / @nf + 0.29)')"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {tail sink, 100 uA at 27 C,
-falls with mobility} 330 180 0 0 0.2 0.2 {}
-C {lab_pin.sym} 270 160 0 0 {name=l4 sig_type=std_logic lab=vbt}
+108 to 93 uA at -20 to 85 C} 330 180 0 0 0.2 0.2 {}
+C {lab_pin.sym} 270 160 0 0 {name=l4 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 310 160 0 1 {name=l5 sig_type=std_logic lab=vss}
 N 310 190 310 260 {lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 640 -200 3 0 {name=Cc_r model=cap_mim_m3_1 W=13.2 L=13.2 MF=1 spiceprefix=X}
@@ -178,7 +178,7 @@ pd="expr('2 * int((@nf + 1) / 2) * (@W / @nf + 0.29)')"
 ps="expr('2 * int((@nf + 2) / 2) * (@W / @nf + 0.29)')"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {copy of M_t_d} 1030 180 0 0 0.2 0.2 {}
-C {lab_pin.sym} 970 160 0 0 {name=l10 sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 970 160 0 0 {name=l10 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 1010 160 0 1 {name=l11 sig_type=std_logic lab=vss}
 N 1010 190 1010 260 {lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 -200 0 0 {name=M_p_vg L=1 W=60 nf=6 mult=1
@@ -258,15 +258,20 @@ N 400 900 480 900 {lab=vss}
 N 480 900 850 900 {lab=vss}
 N 850 900 1050 900 {lab=vss}
 N 1050 900 1250 900 {lab=vss}
-N -200 560 -100 560 {lab=iref}
-N -100 560 0 560 {lab=iref}
-N 0 560 0 610 {lab=iref}
-N -100 560 -100 760 {lab=iref}
-N -100 760 -40 760 {lab=iref}
+N -200 560 -160 560 {lab=iref}
+N -160 560 -130 560 {lab=iref}
+N -160 560 -160 670 {lab=iref}
+N -70 560 0 560 {lab=vbn}
+N 0 560 0 610 {lab=vbn}
+C {sky130_fd_pr/res_high_po_1p41.sym} -100 560 1 0 {name=R_ov L=19.6 model=res_high_po_1p41 spiceprefix=X mult=1}
+T {4.8 kOhm, tail gates
+48 mV above the mirror} -140 480 0 0 0.2 0.2 {}
+C {lab_pin.sym} -100 540 0 0 {name=l60 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -40 760 0 0 {name=l63 sig_type=std_logic lab=vbn}
+C {lab_wire.sym} -30 560 0 0 {name=l64 sig_type=std_logic lab=vbn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -160 700 0 0 {name=Cb_n model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
 T {1 pF on the
 tail gates} -330 740 0 0 0.2 0.2 {}
-C {lab_pin.sym} -160 670 0 0 {name=l55 sig_type=std_logic lab=vbt}
 N -160 730 -160 900 {lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -20 640 0 0 {name=M_c_in L=0.5 W=20 nf=1 mult=1
 ad="expr('int((@nf + 1) / 2) * @W / @nf * 0.29')"
@@ -279,14 +284,14 @@ one unit} 30 590 0 0 0.2 0.2 {}
 C {lab_pin.sym} -40 640 0 0 {name=l21 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 0 640 0 1 {name=l22 sig_type=std_logic lab=vss}
 N 0 670 0 730 {lab=in_mid}
-C {sky130_fd_pr/nfet_01v8.sym} -20 760 0 0 {name=M_in L=2 W=20 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -20 760 0 0 {name=M_in L=2 W=50 nf=2 mult=1
 ad="expr('int((@nf + 1) / 2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2) / 2) * @W / @nf * 0.29')"
 pd="expr('2 * int((@nf + 1) / 2) * (@W / @nf + 0.29)')"
 ps="expr('2 * int((@nf + 2) / 2) * (@W / @nf + 0.29)')"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {iref input, one unit
-of 20/2 at 10 uA} 30 800 0 0 0.2 0.2 {}
+T {mirror input, two
+fingers of 25/2 at 10 uA} 30 800 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 760 0 1 {name=l23 sig_type=std_logic lab=vss}
 N 0 790 0 900 {lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 180 500 0 0 {name=M_p_d L=1 W=20 nf=1 mult=1
@@ -304,7 +309,7 @@ N 200 600 200 730 {lab=vbp}
 N 140 600 200 600 {lab=vbp}
 N 140 500 140 600 {lab=vbp}
 N 140 500 160 500 {lab=vbp}
-C {sky130_fd_pr/nfet_01v8.sym} 180 760 0 0 {name=M_s_p L=2 W=20 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 180 760 0 0 {name=M_s_p L=2 W=50 nf=2 mult=1
 ad="expr('int((@nf + 1) / 2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2) / 2) * @W / @nf * 0.29')"
 pd="expr('2 * int((@nf + 1) / 2) * (@W / @nf + 0.29)')"
@@ -314,7 +319,7 @@ T {10 uA into the pfet
 diode, no cascode, so
 the bias cannot rest
 at zero current} 210 800 0 0 0.2 0.2 {}
-C {lab_pin.sym} 160 760 0 0 {name=l25 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 160 760 0 0 {name=l25 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 200 760 0 1 {name=l26 sig_type=std_logic lab=vss}
 N 200 790 200 900 {lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 380 500 0 0 {name=M_p_bc L=1 W=10 nf=1 mult=1
@@ -378,7 +383,7 @@ C {lab_pin.sym} 850 640 0 1 {name=l34 sig_type=std_logic lab=vss}
 N 850 610 850 560 {lab=ib_amp}
 N 850 560 880 560 {lab=ib_amp}
 N 850 670 850 730 {lab=amp_mid}
-C {sky130_fd_pr/nfet_01v8.sym} 830 760 0 0 {name=M_s_amp L=2 W=20 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 830 760 0 0 {name=M_s_amp L=2 W=50 nf=2 mult=1
 ad="expr('int((@nf + 1) / 2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2) / 2) * @W / @nf * 0.29')"
 pd="expr('2 * int((@nf + 1) / 2) * (@W / @nf + 0.29)')"
@@ -386,7 +391,7 @@ ps="expr('2 * int((@nf + 2) / 2) * (@W / @nf + 0.29)')"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {op-amp bias,
 10 uA} 870 800 0 0 0.2 0.2 {}
-C {lab_pin.sym} 810 760 0 0 {name=l35 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 810 760 0 0 {name=l35 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 850 760 0 1 {name=l36 sig_type=std_logic lab=vss}
 N 850 790 850 900 {lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1030 640 0 0 {name=M_c_buf L=0.5 W=20 nf=1 mult=1
@@ -401,7 +406,7 @@ C {lab_pin.sym} 1050 640 0 1 {name=l38 sig_type=std_logic lab=vss}
 N 1050 610 1050 560 {lab=ib_buf}
 N 1050 560 1080 560 {lab=ib_buf}
 N 1050 670 1050 730 {lab=buf_mid}
-C {sky130_fd_pr/nfet_01v8.sym} 1030 760 0 0 {name=M_s_buf L=2 W=20 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1030 760 0 0 {name=M_s_buf L=2 W=50 nf=2 mult=1
 ad="expr('int((@nf + 1) / 2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2) / 2) * @W / @nf * 0.29')"
 pd="expr('2 * int((@nf + 1) / 2) * (@W / @nf + 0.29)')"
@@ -409,7 +414,7 @@ ps="expr('2 * int((@nf + 2) / 2) * (@W / @nf + 0.29)')"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {buffer bias,
 10 uA} 1070 800 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1010 760 0 0 {name=l39 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 1010 760 0 0 {name=l39 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1050 760 0 1 {name=l40 sig_type=std_logic lab=vss}
 N 1050 790 1050 900 {lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1230 640 0 0 {name=M_c_out L=0.5 W=20 nf=1 mult=1
@@ -424,7 +429,7 @@ C {lab_pin.sym} 1250 640 0 1 {name=l42 sig_type=std_logic lab=vss}
 N 1250 610 1250 560 {lab=ib_out}
 N 1250 560 1280 560 {lab=ib_out}
 N 1250 670 1250 730 {lab=out_mid}
-C {sky130_fd_pr/nfet_01v8.sym} 1230 760 0 0 {name=M_s_out L=2 W=20 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1230 760 0 0 {name=M_s_out L=2 W=50 nf=2 mult=1
 ad="expr('int((@nf + 1) / 2) * @W / @nf * 0.29')"
 as="expr('int((@nf + 2) / 2) * @W / @nf * 0.29')"
 pd="expr('2 * int((@nf + 1) / 2) * (@W / @nf + 0.29)')"
@@ -432,7 +437,7 @@ ps="expr('2 * int((@nf + 2) / 2) * (@W / @nf + 0.29)')"
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {vout follower bias,
 10 uA} 1270 800 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1210 760 0 0 {name=l43 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 1210 760 0 0 {name=l43 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1250 760 0 1 {name=l44 sig_type=std_logic lab=vss}
 N 1250 790 1250 900 {lab=vss}
 C {lab_wire.sym} 10 -200 0 0 {name=l45 sig_type=std_logic lab=gate_d}
@@ -445,41 +450,3 @@ C {lab_wire.sym} 850 700 0 0 {name=l51 sig_type=std_logic lab=amp_mid}
 C {lab_wire.sym} 1050 700 0 0 {name=l52 sig_type=std_logic lab=buf_mid}
 C {lab_wire.sym} 1250 700 0 0 {name=l53 sig_type=std_logic lab=out_mid}
 C {lab_wire.sym} 170 600 0 0 {name=l54 sig_type=std_logic lab=vbp}
-T {tail bias} 1400 360 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1480 500 0 0 {name=M_p_ov L=1 W=20 nf=1 mult=1
-ad="expr('int((@nf + 1) / 2) * @W / @nf * 0.29')"
-as="expr('int((@nf + 2) / 2) * @W / @nf * 0.29')"
-pd="expr('2 * int((@nf + 1) / 2) * (@W / @nf + 0.29)')"
-ps="expr('2 * int((@nf + 2) / 2) * (@W / @nf + 0.29)')"
-nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {copy of M_p_d,
-10 uA} 1530 440 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1460 500 0 0 {name=l56 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1500 500 0 1 {name=l57 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1500 430 0 0 {name=l58 sig_type=std_logic lab=vdd}
-N 1500 470 1500 430 {lab=vdd}
-N 1500 530 1500 550 {lab=vbt}
-N 1500 550 1500 570 {lab=vbt}
-N 1500 550 1560 550 {lab=vbt}
-C {lab_pin.sym} 1560 550 0 1 {name=l59 sig_type=std_logic lab=vbt}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1500 600 0 0 {name=R_ov L=9.4 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {10 kOhm at 11 uA, tail
-gates 0.11 V above M_ov} 1530 580 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1480 600 0 0 {name=l60 sig_type=std_logic lab=vss}
-N 1500 630 1500 645 {lab=vov}
-N 1500 645 1500 660 {lab=vov}
-N 1440 645 1500 645 {lab=vov}
-N 1440 645 1440 690 {lab=vov}
-N 1440 690 1460 690 {lab=vov}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 690 0 0 {name=M_ov L=2 W=200 nf=10 mult=1
-ad="expr('int((@nf + 1) / 2) * @W / @nf * 0.29')"
-as="expr('int((@nf + 2) / 2) * @W / @nf * 0.29')"
-pd="expr('2 * int((@nf + 1) / 2) * (@W / @nf + 0.29)')"
-ps="expr('2 * int((@nf + 2) / 2) * (@W / @nf + 0.29)')"
-nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {a tail in weak inversion,
-near its threshold} 1530 700 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1500 690 0 1 {name=l61 sig_type=std_logic lab=vss}
-N 1500 720 1500 900 {lab=vss}
-C {lab_pin.sym} 1500 900 0 0 {name=l62 sig_type=std_logic lab=vss}
-C {lab_wire.sym} 1500 660 0 0 {name=l63 sig_type=std_logic lab=vov}

@@ -2,7 +2,7 @@
 
 GLOSS is an embedded RF amplitude detector in SKY130 for the laser-driver output of a 2.5 Gb/s optical transmitter. It turns the swing at the driver's tap (0.5 to 3 GHz) into a DC voltage proportional to its mean square, so that BIST and power control can read the launch amplitude without a probe. It runs from 1.62 to 1.98 V on nfet_01v8 and pfet_01v8, from -20 to 85 C.
 
-The detector is a type III Meyer MOS detector in saturation (S. Rami, "RF/Microwave/Millimeter Wave Embedded Detectors", doctoral dissertation, University of Florida, 2010, chapter 4, "Type III Detector in the Saturation Region"). The tap drives the gate of one nfet source follower (W 6.4 / L 0.7 um at about 50 uA, an ft of 2.65 to 3.81 GHz over the sign-off corners in the loop bench of the clean-clone run at 6ed7baf, extracted core) through a MIM coupling capacitor. Its source node shares a 5 pF hold capacitor and a tail with one DC-only device of the same size, so the tap sees one gate. The tail carries 100 uA at 27 C and follows the channel mobility over temperature, because its gate sits a fixed 0.11 V (iref through 10 kOhm) above a tail-sized diode in weak inversion, so the overdrive that sets the law holds nearly still. An identical replica gives the no-signal level. A difference amplifier amplifies vrect - vrep by R2 / R1 = 20 (10 and 200 kOhm, so that their noise stays below the reading's budget), with its feedback network referred to vrep. The source nodes load R1, so the gain that the model bench fits is 13.0 to 18.1 over the sign-off corners (clean-clone run at 6ed7baf, extracted core and feedback network). Two matched followers drive the outputs, one from the amplifier and one from the replica, so that an ADC load kicks both alike. A seven-bit current DAC, set by a successive-approximation controller and a StrongARM comparator, trims the replica so that vout equals vrep_out with no RF.
+The detector is a type III Meyer MOS detector in saturation (S. Rami, "RF/Microwave/Millimeter Wave Embedded Detectors", doctoral dissertation, University of Florida, 2010, chapter 4, "Type III Detector in the Saturation Region"). The tap drives the gate of one nfet source follower (W 6.4 / L 0.7 um at about 50 uA, an ft of 2.65 to 3.81 GHz over the sign-off corners in the loop bench of the clean-clone run at 6ed7baf, extracted core) through a MIM coupling capacitor. Its source node shares a 5 pF hold capacitor and a tail with one DC-only device of the same size, so the tap sees one gate. The tail carries 100 uA at 27 C. Its gate is the iref pin itself: the reference flows through R_ov (4.8 kOhm) into the low-voltage cascode mirror input, whose gate biases every other sink, so the tail gates sit 48 mV above a mirror at half their current density. That offset makes the tail current fall in part with the channel mobility (108 and 93 uA at -20 and 85 C, schematic operating point at tt), so the overdrive that sets the law moves less over temperature than with a fixed current. No copy of the reference lies between iref and the tails, and the responsivity goes as iref to the power -0.8 (the same operating points at ss_m20C_1v62), which makes the reference's accuracy a term of the reading's error. An identical replica gives the no-signal level. A difference amplifier amplifies vrect - vrep by R2 / R1 = 20 (10 and 200 kOhm, so that their noise stays below the reading's budget), with its feedback network referred to vrep. The source nodes load R1, so the gain that the model bench fits is 13.0 to 18.1 over the sign-off corners (clean-clone run at 6ed7baf, extracted core and feedback network). Two matched followers drive the outputs, one from the amplifier and one from the replica, so that an ADC load kicks both alike. A seven-bit current DAC, set by a successive-approximation controller and a StrongARM comparator, trims the replica so that vout equals vrep_out with no RF.
 
 ```
  rf_tap --Cc--+--Rg--VGD--Rt--VG--Rt--VGR--Rg--+--Cc-- vss
@@ -12,7 +12,7 @@ The detector is a type III Meyer MOS detector in saturation (S. Rami, "RF/Microw
    DAC half-scale, half-LSB -> VGD   VGR <- DAC(code)
                vrect --Ch             vrep --Ch
                  |                      |
-              [tail]                 [tail] <---- vbt: iref copy through R_ov on M_ov
+              [tail]                 [tail] <---- iref pin: iref through R_ov into the mirror input
                  |                      |
                  +--R1--(+)  opamp  (-)--R1--+      R2 to vrep and to amp_out, C2 across R2
                               |              +--[follower]--> vrep_out
@@ -109,7 +109,7 @@ make test         # the measurement tests (pytest) and the controller bench (Ica
 
 The project needs `signoff`, its sign-off tool, on the PATH. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failing item in `signoff/pending`, which CI prints. `.ci/run` installs pytest, builds everything (the netlists, the controller and the core's layout), runs the tests and each configuration in `signoff/` whole, and prints `signoff/pending`, its wall time and the CPU time of all it started. On a clean clone on an 8-core machine with nothing else running (commit 6ed7baf) it took 1994 s and 169.0 CPU-minutes (166.5 user, 2.5 system), and every configuration ended SIGNOFF PASS. Most of that time goes to the whole-circuit transients (the four chain runs, the 30 offset samples, the four settling runs, the model bench with its planted fault and the supply bench); the six block configurations take a few minutes. From its CPU time, a 2-core machine should take about 90 minutes.
 
-`make crossings` runs each block's shortest bench once at the corner crossings that the sign-off corners leave out, the chain at both ends of the band and the overload steps (doc/crossings.md). It is not part of CI. Its last run left two open findings in `signoff/pending`: the tail bias at the crossed resistor corners (597 uA at ff_m20C_1v98_rc_high) and a 0.12 mV fall of the reading past the output clip.
+`make crossings` runs each block's shortest bench once at the corner crossings that the sign-off corners leave out, the chain at both ends of the band and the overload steps (doc/crossings.md). It is not part of CI. Its last run left two open findings in `signoff/pending`: the tail bias at the crossed resistor corners (an ft of 2.49 GHz at ss_85C_1v62_rc_low, where the supply bench also stopped at its first time point, from the loop and supply benches run again at the crossings on the present bias) and a 0.12 mV fall of the reading past the output clip.
 
 ## Layout of the project
 

@@ -1,6 +1,6 @@
 # Crossings
 
-The sign-off corners pair slow devices with high resistors and capacitors, and fast devices with low ones, at the ends of the supply and temperature ranges. The cases below cross those pairings within the ranges that the specification allows. Each block's shortest bench is run once at each case outside CI, with `make crossings`, through the configuration crossings/gloss_crossings.toml, which adds the cases as corners to signoff/gloss.toml. The core is the extracted layout (capacitance only), every other block its schematic. The runs below are of the layout with single 20 um fingers in its interdigitated rows. Two cases cross the tail bias badly, as the Blocks section shows; no case was added to the sign-off.
+The sign-off corners pair slow devices with high resistors and capacitors, and fast devices with low ones, at the ends of the supply and temperature ranges. The cases below cross those pairings within the ranges that the specification allows. Each block's shortest bench is run once at each case outside CI, with `make crossings`, through the configuration crossings/gloss_crossings.toml, which adds the cases as corners to signoff/gloss.toml. The core is the extracted layout (capacitance only), every other block its schematic. The runs below are of the layout with single 20 um fingers in its interdigitated rows. Two cases crossed the earlier tail bias badly, as the Blocks section shows; no case was added to the sign-off.
 
 | Case | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -25,7 +25,17 @@ Command: `signoff sim crossings/gloss_crossings.toml tap loop dac comparator sup
 | comparator decision at 1 mV | 25 ns | 11.1 ns | 4.7 ns | 3.0 ns | 6.1 ns |
 | worst DAC carry error, no mismatch | 0.375 LSB | 0.005 LSB | 0.003 LSB | 0.007 LSB | 0.007 LSB |
 
-The tail bias that follows mobility sets the tail gates a fixed I R above a diode near threshold, and R_ov is a res_high_po resistor. A resistor corner opposite to the device corner therefore moves the tails far: at ff_m20C_1v98_rc_high each detector device carries 93.5 uA and the whole circuit draws 597 uA, over the 550 uA that the specification sets at tt, and at ss_85C_1v62_rc_low it carries 29 uA, which leaves the rectifier's ft at 2.07 GHz, just above the 2 GHz of the rows. The sign-off corners pair slow devices with high resistors and fast devices with low ones, where the two effects partly cancel, so no sign-off row sees this. It is an open finding of these crossings (signoff/pending, tail-bias-crossings): the overdrive loop needs a reference whose spread tracks the devices, or a smaller share of the gate drive from the resistor.
+The table above is of the earlier tail bias, whose gates sat a fixed I R above a diode near threshold, with R_ov a res_high_po resistor. A resistor corner opposite to the device corner moved its tails far: at ff_m20C_1v98_rc_high each detector device carried 93.5 uA and the whole circuit drew 597 uA, over the 550 uA that the specification sets at tt, and at ss_85C_1v62_rc_low it carried 29 uA, which left the rectifier's ft at 2.07 GHz. The sign-off corners pair slow devices with high resistors and fast devices with low ones, where the two effects partly cancel, so no sign-off row saw this.
+
+The present bias takes about half of the tails' overdrive from iref through R_ov and the rest from the mirror input, so the resistor corner moves the tails less. The loop and supply benches were run again at the crossings on this circuit (`signoff sim crossings/gloss_crossings.toml loop --corner ss_m20C_1v62,ff_85C_1v62,ff_m20C_1v98_rc_high,ss_85C_1v62_rc_low --samples 0`, and supply at the two resistor crossings, extracted core). The other blocks' rows were not run again.
+
+| Figure | Limit | ss_m20C_1v62 | ff_85C_1v62 | ff_m20C_1v98_rc_high | ss_85C_1v62_rc_low |
+|---|---|---|---|---|---|
+| rectifier current, per detector device | | 61.8 uA | 47.3 uA | 63.7 uA | 41.5 uA |
+| rectifier ft (loop.rectifier_ft_ghz) | 2 GHz | 3.60 GHz | 2.72 GHz | 3.77 GHz | 2.49 GHz |
+| supply current (supply.idd_ua), calibrating | 550 uA at tt | | | 473 uA | no value |
+
+At ss_85C_1v62_rc_low the supply bench gave no value: its transient stopped with "Timestep too small" at the first time point, at a node of the DAC, from the operating point with every supply at zero, as the settling bench did before it started from the initial conditions. The rectifier's ft there, 2.49 GHz, is just under the 2.5 GHz that the redesign aimed at. Both stand in signoff/pending (tail-bias-crossings).
 
 ## Band ends
 

@@ -2,14 +2,14 @@
 
 GLOSS is an RF amplitude detector for the laser-driver output of a 2.5 Gb/s optical transmitter in SKY130. It turns the swing at the driver's tap into a DC voltage proportional to its mean square, so that BIST and power control can read the launch amplitude without a probe.
 
-The tap drives the gate of an nfet source follower (W 6.4 / L 0.7 um at 50 uA) through a 350 fF MIM capacitor. The follower shares its source node, its 5 pF hold capacitor and a tail with one DC-only device of the same size, which makes it a type III MOS detector in saturation with M = 1 (S. Rami, "RF/Microwave/Millimeter Wave Embedded Detectors", doctoral dissertation, University of Florida, 2010, chapter 4). The tail carries 100 uA at 27 C and follows the channel mobility, so the overdrive that sets the square law holds nearly still over temperature. An identical replica branch gives the no-signal level. A difference amplifier of gain 13 to 18 over the corners (R2 / R1 = 200 / 10 kOhm, loaded by the source nodes) amplifies the difference of the two source nodes, and two matched followers drive vout and vrep_out. A seven-bit current DAC trims the replica gate, set by a successive-approximation controller and a StrongARM comparator, so that vout equals vrep_out with no RF.
+The tap drives the gate of an nfet source follower (W 6.4 / L 0.7 um at 50 uA) through a 350 fF MIM capacitor. The follower shares its source node, its 5 pF hold capacitor and a tail with one DC-only device of the same size, which makes it a type III MOS detector in saturation with M = 1 (S. Rami, "RF/Microwave/Millimeter Wave Embedded Detectors", doctoral dissertation, University of Florida, 2010, chapter 4). The tail carries 100 uA at 27 C. The reference flows through a 4.8 kOhm resistor into the mirror input that biases the tails, so their gates sit 48 mV above it and the tail current falls in part with the channel mobility, which holds the overdrive that sets the square law closer to still over temperature than a fixed current would. An identical replica branch gives the no-signal level. A difference amplifier of gain 13 to 18 over the corners (R2 / R1 = 200 / 10 kOhm, loaded by the source nodes) amplifies the difference of the two source nodes, and two matched followers drive vout and vrep_out. A seven-bit current DAC trims the replica gate, set by a successive-approximation controller and a StrongARM comparator, so that vout equals vrep_out with no RF.
 
 ## Ports
 
 | Port | Direction | Function |
 |---|---|---|
 | rf_tap | in | driver output tap, 0.5 to 3 GHz, AC-coupled inside |
-| iref | in | 10 uA reference, sunk by the core near 0.8 V |
+| iref | in | 10 uA reference, sunk by the core near 0.63 V at tt_27C_1v80; the pin is the tails' gate |
 | clk | in | 10 MHz calibration clock |
 | cal | in | a rising edge starts a calibration |
 | rst_n | in | asynchronous reset of the controller, code to 64 |
@@ -28,7 +28,7 @@ The tap drives the gate of an nfet source follower (W 6.4 / L 0.7 um at 50 uA) t
 | temperature | -20 to 85 C |
 | RF frequency | 0.5 to 3 GHz |
 | amplitude at the tap for the square law | 70 to 150 mV peak (180 mV as a stretch) |
-| reference current | 10 uA |
+| reference current | 10 uA; the responsivity goes as iref to the power -0.8, so an error of the reference enters the reading at 0.8 times its size |
 | clock | 10 MHz |
 | load on vout and on vrep_out | a sampling ADC input of 1 pF, reset to ground for at least 300 ns ending 100 ns before each 100 ns sample, at most one sample every 600 ns |
 
