@@ -1,7 +1,7 @@
 * supplies, reference, clock and controls shared by the whole-circuit benches
 * supplies ramp in 1 us, rst_n releases at 2 us, cal is held from 5 to 7 us, after the
 * 20 pF dac bias line has settled. supply_start = 1 starts the supplies at their full
-* value, for an operating point and a .noise run ahead of the transient.
+* value, from an operating point.
 
 .subckt gloss_bench_env vdd dvdd iref clk rst_n cal sample sample_n reset adc_start=27u supply_start=0
 + adc_period=1u adc_reset=0.4u

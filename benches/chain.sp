@@ -1,4 +1,4 @@
-chain: whole detector from a supply ramp, calibration, then 0 to 180 mV peak at 2 GHz (f_rf)
+chain: whole detector, calibration, then 0 to 180 mV peak at 2 GHz (f_rf)
 .include $ROOT/spice/gloss_top.spice
 .include $ROOT/spice/gloss_afe.spice
 .include $ROOT/spice/gloss_logic.spice
@@ -9,9 +9,12 @@ chain: whole detector from a supply ramp, calibration, then 0 to 180 mV peak at 
 * newton tolerance below 1e-5 leaves a false dc at the rf gate
 .options reltol=1e-5
 
+* the supplies start at full value, from an operating point: from the ramp ngspice stalled
+* within 60 ns at one corner or another, with or without uic
+
 * levels 600 ns apart, each changed 594 ns before the adc window that holds it closes
 xenv vdd dvdd iref clk rst_n cal sample sample_n reset gloss_bench_env adc_start=49u
-+ adc_period=0.6u adc_reset=0.3u
++ adc_period=0.6u adc_reset=0.3u supply_start=1
 xtop vdd dvdd 0 rf_tap iref clk rst_n cal vout vrep_out cal_done
 + code0 code1 code2 code3 code4 code5 code6 gloss_top
 xadc_out vout vdd 0 sample sample_n reset gloss_adc_load

@@ -9,7 +9,9 @@ settle: adc reading 500 ns after a 70 to 150 mV peak step and back, at 0.5 GHz
 * newton tolerance below 1e-5 leaves a false dc at the rf gate
 .options reltol=1e-5
 
-xenv vdd dvdd iref clk rst_n cal sample sample_n reset gloss_bench_env adc_start=49u
+* the supplies start at full value, from an operating point: from the ramp ngspice stalled
+* within 60 ns at ss_85C_1v62, with or without uic
+xenv vdd dvdd iref clk rst_n cal sample sample_n reset gloss_bench_env adc_start=49u supply_start=1
 xtop vdd dvdd 0 rf_tap iref clk rst_n cal vout vrep_out cal_done
 + code0 code1 code2 code3 code4 code5 code6 gloss_top
 xadc_out vout vdd 0 sample sample_n reset gloss_adc_load
@@ -28,9 +30,7 @@ rterm rf_tap 0 50
 set num_threads=1
 save vout vrep_out cal_done xadc_out.hold xadc_rep.hold
 
-* uic: every node starts at zero with the supplies, which the operating point at zero supply
-* did not give at ss_85C_1v62, where ngspice stalled 29 ns into the ramp
-tran 9.7n 59.15u uic
+tran 9.7n 59.15u
 let held = v(xadc_out.hold) - v(xadc_rep.hold)
 let rise_step_us = 51.598
 let rise_close_us = 52.1

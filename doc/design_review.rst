@@ -144,3 +144,8 @@ The whole specification was then reviewed on a clean clone, with the core drawn 
      - high
      - The controller applies the rounded mean of four searches, in the input order straight, swapped, swapped, straight (423 clock cycles). The offset bench calibrates with seeded noise at the comparator input, sized by a .noise run at the same corner and sample.
      - offset, 30 samples with decision noise (residual_offset, held_residual_offset); the controller bench's cases for the four searches
+   * - DR25
+     - With one gain per corner, dies at ss_m20C_1v62 read up to 0.84 dB off, because the tail bias amplified errors of the reference and its copies.
+     - high
+     - R_ov moved into the reference's path.
+     - offset, 30 samples (die_spread_error_db)
