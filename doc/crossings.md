@@ -27,7 +27,7 @@ Command: `signoff sim crossings/gloss_crossings.toml tap loop dac comparator sup
 
 The table above is of the earlier tail bias, whose gates sat a fixed I R above a diode near threshold, with R_ov a res_high_po resistor. A resistor corner opposite to the device corner moved its tails far: at ff_m20C_1v98_rc_high each detector device carried 93.5 uA and the whole circuit drew 597 uA, over the 550 uA that the specification sets at tt, and at ss_85C_1v62_rc_low it carried 29 uA, which left the rectifier's ft at 2.07 GHz. The sign-off corners pair slow devices with high resistors and fast devices with low ones, where the two effects partly cancel, so no sign-off row saw this.
 
-The present bias takes about half of the tails' overdrive from iref through R_ov and the rest from the mirror input, so the resistor corner moves the tails less. The loop and supply benches were run again at the crossings on this circuit (`signoff sim crossings/gloss_crossings.toml loop --corner ss_m20C_1v62,ff_85C_1v62,ff_m20C_1v98_rc_high,ss_85C_1v62_rc_low --samples 0`, and supply at the two resistor crossings, extracted core). The other blocks' rows were not run again.
+The present bias takes about half of the tails' overdrive from iref through R_ov and the rest from the mirror input, so the resistor corner moves the tails less. The loop and supply benches were run again at the crossings on the circuit of commit d490832 (`signoff sim crossings/gloss_crossings.toml loop --corner ss_m20C_1v62,ff_85C_1v62,ff_m20C_1v98_rc_high,ss_85C_1v62_rc_low --samples 0`, and supply at the two resistor crossings, extracted core). The other blocks' rows were not run again.
 
 | Figure | Limit | ss_m20C_1v62 | ff_85C_1v62 | ff_m20C_1v98_rc_high | ss_85C_1v62_rc_low |
 |---|---|---|---|---|---|
