@@ -2,7 +2,7 @@
 
 GLOSS is an embedded RF amplitude detector in SKY130 for the laser-driver output of a 2.5 Gb/s optical transmitter. It turns the swing at the driver's tap (0.5 to 3 GHz) into a DC voltage proportional to its mean square, so that BIST and power control can read the launch amplitude without a probe. It runs from 1.62 to 1.98 V on nfet_01v8 and pfet_01v8, from -20 to 85 C.
 
-The detector is a type III Meyer MOS detector in saturation (S. Rami, "RF/Microwave/Millimeter Wave Embedded Detectors", doctoral dissertation, University of Florida, 2010, chapter 4, "Type III Detector in the Saturation Region"). The tap drives the gate of one nfet source follower (W 6.4 / L 0.7 um at about 50 uA, an ft of 2.75 to 3.60 GHz over the sign-off corners in the loop bench of the clean-clone run at c4c3315, extracted core) through a MIM coupling capacitor. Its source node shares a 5 pF hold capacitor and a tail with one DC-only device of the same size, so the tap sees one gate. The tail carries 100 uA at 27 C. Its gate is the iref pin itself: the reference flows through R_ov (4.8 kOhm) into the low-voltage cascode mirror input, whose gate biases every other sink, so the tail gates sit 48 mV above a mirror at half their current density. That offset makes the tail current fall in part with the channel mobility (108 and 93 uA at -20 and 85 C, schematic operating point at tt), so the overdrive that sets the law moves less over temperature than with a fixed current. No copy of the reference lies between iref and the tails, and the responsivity goes as iref to the power -0.8 (the same operating points at ss_m20C_1v62), which makes the reference's accuracy a term of the reading's error. An identical replica gives the no-signal level. A difference amplifier amplifies vrect - vrep by R2 / R1 = 20 (10 and 200 kOhm, so that their noise stays below the reading's budget), with its feedback network referred to vrep. The source nodes load R1, so the gain that the model bench fits is 12.1 to 20.4 over the sign-off corners (clean-clone run at c4c3315, extracted core and feedback network). Two matched followers drive the outputs, one from the amplifier and one from the replica, so that an ADC load kicks both alike. A seven-bit current DAC, set by a successive-approximation controller and a StrongARM comparator, trims the replica so that vout equals vrep_out with no RF.
+The detector is a type III Meyer MOS detector in saturation (S. Rami, "RF/Microwave/Millimeter Wave Embedded Detectors", doctoral dissertation, University of Florida, 2010, chapter 4, "Type III Detector in the Saturation Region"). The tap drives the gate of one nfet source follower (W 6.4 / L 0.7 um at about 50 uA, an ft of 2.75 to 3.60 GHz over the sign-off corners in the loop bench of the clean-clone run at c4c3315, extracted core) through a MIM coupling capacitor. Its source node shares a 5 pF hold capacitor and a tail with one DC-only device of the same size, so the tap sees one gate. The tail carries 100 uA at 27 C. Its gate is the iref pin itself: the reference flows through R_ov (4.8 kOhm) into the low-voltage cascode mirror input, whose gate biases every other sink, so the tail gates sit 48 mV above a mirror at half their current density (schematic operating point at tt_27C_1v80). That offset makes the tail current fall in part with the channel mobility (108 and 93 uA at -20 and 85 C, schematic operating point at tt), so the overdrive that sets the law moves less over temperature than with a fixed current. No copy of the reference lies between iref and the tails, and the responsivity goes as iref to the power -0.8 (the same operating points at ss_m20C_1v62), which makes the reference's accuracy a term of the reading's error. An identical replica gives the no-signal level. A difference amplifier amplifies vrect - vrep by R2 / R1 = 20 (10 and 200 kOhm, so that their noise stays below the reading's budget), with its feedback network referred to vrep. The source nodes load R1, so the gain that the model bench fits is 12.1 to 20.4 over the sign-off corners (clean-clone run at c4c3315, extracted core and feedback network). Two matched followers drive the outputs, one from the amplifier and one from the replica, so that an ADC load kicks both alike. A seven-bit current DAC, set by a successive-approximation controller and a StrongARM comparator, trims the replica so that vout equals vrep_out with no RF.
 
 ```
  rf_tap --Cc--+--Rg--VGD--Rt--VG--Rt--VGR--Rg--+--Cc-- vss

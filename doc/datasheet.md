@@ -2,7 +2,7 @@
 
 GLOSS is an RF amplitude detector for the laser-driver output of a 2.5 Gb/s optical transmitter in SKY130. It turns the swing at the driver's tap into a DC voltage proportional to its mean square, so that BIST and power control can read the launch amplitude without a probe.
 
-The tap drives the gate of an nfet source follower (W 6.4 / L 0.7 um at 50 uA) through a 350 fF MIM capacitor. The follower shares its source node, its 5 pF hold capacitor and a tail with one DC-only device of the same size, which makes it a type III MOS detector in saturation with M = 1 (S. Rami, "RF/Microwave/Millimeter Wave Embedded Detectors", doctoral dissertation, University of Florida, 2010, chapter 4). The tail carries 100 uA at 27 C. The reference flows through a 4.8 kOhm resistor into the mirror input that biases the tails, so their gates sit 48 mV above it and the tail current falls in part with the channel mobility, which holds the overdrive that sets the square law closer to still over temperature than a fixed current would. An identical replica branch gives the no-signal level. A difference amplifier of gain 12 to 20 over the corners (R2 / R1 = 200 / 10 kOhm, loaded by the source nodes) amplifies the difference of the two source nodes, and two matched followers drive vout and vrep_out. A seven-bit current DAC trims the replica gate, set by a successive-approximation controller and a StrongARM comparator, so that vout equals vrep_out with no RF.
+The tap drives the gate of an nfet source follower (W 6.4 / L 0.7 um at 50 uA) through a 350 fF MIM capacitor. The follower shares its source node, its 5 pF hold capacitor and a tail with one DC-only device of the same size, which makes it a type III MOS detector in saturation with M = 1 (S. Rami, "RF/Microwave/Millimeter Wave Embedded Detectors", doctoral dissertation, University of Florida, 2010, chapter 4). The tail carries 100 uA at 27 C. The reference flows through a 4.8 kOhm resistor into the mirror input that biases the tails, so their gates sit 48 mV above it (schematic operating point at tt_27C_1v80) and the tail current falls in part with the channel mobility, which holds the overdrive that sets the square law closer to still over temperature than a fixed current would. An identical replica branch gives the no-signal level. A difference amplifier of gain 12 to 20 over the corners (R2 / R1 = 200 / 10 kOhm, loaded by the source nodes) amplifies the difference of the two source nodes, and two matched followers drive vout and vrep_out. A seven-bit current DAC trims the replica gate, set by a successive-approximation controller and a StrongARM comparator, so that vout equals vrep_out with no RF.
 
 ## Ports
 

@@ -208,7 +208,7 @@ The die-spread law row failed on the circuit with the earlier tail bias. One gai
 
 A sensitivity run found the mechanism. Operating points of the core and the DAC at ss_m20C_1v62 over 30 mismatch samples, with the benches' pfet-mirror reference, gave the responsivity as R1 / (R1 + 1 / (gm_rf + gm_dc)) over the DC twin's 2 Id / gm. It spread 6.1% sigma, and the tail current 13.4%. Removing the mismatch of one group at a time (its mult raised, which scales only the kit's mismatch term) took out, as root-sum-square shares of the 6.1%, 4.9% for the reference mirror ahead of iref (whose output, iref, spread 3.6% sigma), 2.5% for the pfet copy M_p_d to M_p_ov, 2.3% for the nfet copy M_in to M_s_p, 1.5% for R_ov, 0.5% for M_ov against the tails, and 0.6% for the rest. The tail gates sat iref R_ov (0.115 V) above M_ov in weak inversion, about 37 mV below its threshold, so each error of iref R_ov moved the tails' overdrive of about 82 mV by more than its own share, and the output went as iref to the power -1.22. The largest term is the reference current itself, which no sizing inside the core removes.
 
-The fix puts R_ov in the reference's own path. iref flows through R_ov into the low-voltage cascode input M_in, whose gate (vbn) biases every other sink, and the tails take their gate from the iref pin, iref R_ov above vbn. The pfet copy and M_ov are gone. M_in and its nfet copies are two 25/2 fingers, at half the tails' current density, and R_ov (res_high_po_1p41, L 19.6 um, 4.8 kOhm) adds 48 mV to an overdrive of 84 mV at tt_27C_1v80. The share that R_ov gives trades the drift stretch row against the output's gain from iref. Scratch operating points over the same 30 samples at ss_m20C_1v62, and the drift bench at tt_27C_1v80 with each variant in place of the core's schematic, gave:
+The fix puts R_ov in the reference's own path. iref flows through R_ov into the low-voltage cascode input M_in, whose gate (vbn) biases every other sink, and the tails take their gate from the iref pin, iref R_ov above vbn. The pfet copy and M_ov are gone. M_in and its nfet copies are two 25/2 fingers, at half the tails' current density, and R_ov (res_high_po_1p41, L 19.6 um, 4.8 kOhm) adds 48 mV to an overdrive of 84 mV at tt_27C_1v80. The share that R_ov gives trades the drift stretch row against the output's gain from iref. Scratch operating points of each variant's schematic over the same 30 samples at ss_m20C_1v62, and the drift bench at tt_27C_1v80 with each variant in place of the core's schematic, gave:
 
 | M_in width | R_ov length | responsivity sigma | output against iref | drift, -20 to 85 C |
 |---|---|---|---|---|
